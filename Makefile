@@ -1,0 +1,48 @@
+# taisamp build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+PYTHON ?= python3
+BUILD := build
+CELLS := front_sampler sar_switches phase_gen cdac comparator cm_short decap
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.PHONY: all netlists
+all: build
+
+# netlist each leaf cell as a subcircuit
+netlists: $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(BUILD)/xschem $(BUILD)/home/.xschem
+	HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(BUILD)/xschem) -N $*.spice $<
+	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "netlist of $* failed"; rm -f $@; exit 1; }
+
+# co-simulated logic for d_cosim, built by Verilator through vlnggen
+RTL := rtl/sar_ctrl.sv rtl/taisamp_logic.sv rtl/taisamp_cosim.sv
+.PHONY: cosim
+cosim: $(BUILD)/cosim/taisamp_cosim.so
+
+# vlnggen names its output after a .v file, so with .sv sources it writes
+# a hidden '.so' that is renamed here; logic.inc relies on the port order
+$(BUILD)/cosim/taisamp_cosim.so: $(RTL)
+	@rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	mv $(BUILD)/cosim/.so $@
+	@grep -h VL_DATA $(BUILD)/cosim/_obj_dir/inputs.h $(BUILD)/cosim/_obj_dir/outputs.h | tr -d ' ' > $(BUILD)/cosim/ports.txt
+	@printf 'VL_DATA(8,logic_in,7,0)\nVL_DATA(8,dout,7,0)\nVL_DATA(,control_n,29,0)\n' | cmp -s - $(BUILD)/cosim/ports.txt || { echo "unexpected d_cosim port order:"; cat $(BUILD)/cosim/ports.txt; rm -f $@; exit 1; }
+
+# bench inputs
+$(BUILD)/bench/staircase_input.inc: bench/make_staircase.py
+	@mkdir -p $(BUILD)/bench
+	$(PYTHON) bench/make_staircase.py $@
+
+.PHONY: build
+build: netlists cosim $(BUILD)/bench/staircase_input.inc $(BUILD)/bench/testmode_input.inc
+
+$(BUILD)/bench/testmode_input.inc: bench/make_testmode.py
+	@mkdir -p $(BUILD)/bench
+	$(PYTHON) bench/make_testmode.py $@

@@ -1,0 +1,105 @@
+comparator trim steps by threshold bisection
+.csparam vddc={vdd}
+
+* supply and controls
+vdd vdd 0 {vdd}
+vstart start 0 pulse(0 {vdd} 0.2n 50p 50p 30n 60n)
+vstop stop 0 0
+vtm tm 0 0
+vt4 trim4 0 0
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+* inputs float on the DAC top plates
+vcm cm 0 0.6
+vinp srcp 0 0.6
+vinn srcn 0 0.6
+rbp srcp inp 1g
+rbn srcn inn 1g
+ctp inp cm 0.55p
+ctn inn cm 0.55p
+
+x1 inp inn start stop outp outn trim4 trim3 trim2 trim1 trim0 tm vdd 0 comparator
+
+* logic input load
+clp outp 0 2f
+cln outn 0 2f
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+compose codes values (-16) (-1) 0 1 15 0
+compose tmode values 0 0 0 0 0 1
+let count = length(codes)
+let threshold = vector(count)
+
+* bisect the differential threshold of each code
+let i = 0
+while i lt count
+  let word = codes[i] + 32*(codes[i] lt 0)
+  let bit4 = floor(word/16) - 2*floor(word/32)
+  let bit3 = floor(word/8) - 2*floor(word/16)
+  let bit2 = floor(word/4) - 2*floor(word/8)
+  let bit1 = floor(word/2) - 2*floor(word/4)
+  let bit0 = word - 2*floor(word/2)
+  let level = bit4*vddc
+  alter vt4 dc = $&level
+  let level = bit3*vddc
+  alter vt3 dc = $&level
+  let level = bit2*vddc
+  alter vt2 dc = $&level
+  let level = bit1*vddc
+  alter vt1 dc = $&level
+  let level = bit0*vddc
+  alter vt0 dc = $&level
+  let level = tmode[i]*vddc
+  alter vtm dc = $&level
+  let low = -24m
+  let high = 24m
+  repeat 14
+    let mid = (low + high)/2
+    let side = 0.6 + mid/2
+    alter vinp dc = $&side
+    let side = 0.6 - mid/2
+    alter vinn dc = $&side
+    tran 2p 1.6n
+    let peakp = -1
+    let peakn = -1
+    meas tran peakp max v(outp) from=0.2n to=1.6n
+    meas tran peakn max v(outn) from=0.2n to=1.6n
+    if peakp gt peakn
+      let high = mid
+    else
+      let low = mid
+    end
+    destroy tran1
+  end
+  let threshold[i] = (low + high)/2
+  let shown = threshold[i]*1000
+  let code = codes[i]
+  let mode = tmode[i]
+  echo "code $&code tm $&mode threshold $&shown mV"
+  let i = i + 1
+end
+
+* report steps and range in mV
+let offset_mv = threshold[2]*1000
+let step_carry_mv = (threshold[1] - threshold[2])*1000
+let step_up_mv = (threshold[2] - threshold[3])*1000
+let step_low_mv = (threshold[0] - threshold[1])*1000/15
+let step_high_mv = (threshold[3] - threshold[4])*1000/14
+let range_neg_mv = (threshold[0] - threshold[2])*1000
+let range_pos_mv = (threshold[2] - threshold[4])*1000
+let half_step_mv = (threshold[2] - threshold[5])*1000
+echo "offset_mv = $&offset_mv"
+echo "step_carry_mv = $&step_carry_mv"
+echo "step_up_mv = $&step_up_mv"
+echo "step_low_mv = $&step_low_mv"
+echo "step_high_mv = $&step_high_mv"
+echo "range_neg_mv = $&range_neg_mv"
+echo "range_pos_mv = $&range_pos_mv"
+echo "half_step_mv = $&half_step_mv"
+.endc
+.end

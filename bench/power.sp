@@ -1,0 +1,30 @@
+taisamp power
+.include $ROOT/bench/common/slice.inc
+
+* converting the SNDR input
+.param signal_frequency={61/128*50meg}
+vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
+vtm tm_src 0 dc 0
+vin_p in_p 0 sin(0.6 0.2 {signal_frequency})
+vin_n in_n 0 sin(0.6 -0.2 {signal_frequency})
+
+.control
+set num_threads=1
+save vsupply#branch vrefp_src#branch vrefn_src#branch vvcm_src#branch
+tran 0.1n 1000n 0 0.5n
+
+* average each source's power over whole conversions after start-up
+meas tran supply_current avg vsupply#branch from=200n to=1000n
+meas tran refp_current avg vrefp_src#branch from=200n to=1000n
+meas tran refn_current avg vrefn_src#branch from=200n to=1000n
+meas tran vcm_current avg vvcm_src#branch from=200n to=1000n
+let supply_mw = -1e3 * supply_current * $&vddc
+let reference_mw = -1e3 * (refp_current * $&vrefpc + refn_current * $&vrefnc + vcm_current * $&vcmc)
+let analog_mw = supply_mw + reference_mw
+echo "supply_mw = $&supply_mw"
+echo "reference_mw = $&reference_mw"
+echo "analog_mw = $&analog_mw"
+echo "power: total_mw is not measured, because the logic's power comes from OpenSTA on the routed netlist, which does not exist yet"
+.endc
+.csparam vddc={vdd} vrefpc={vrefp_level} vrefnc={vrefn_level} vcmc={vcm_level}
+.end

@@ -1,0 +1,18 @@
+taisamp supply ripple
+.include $ROOT/bench/common/slice.inc
+
+* 30 mVpp at 3.125 MHz on the supply, the SNDR input, trims at zero
+.param ripple_amplitude=15m
+.param signal_frequency={61/128*50meg}
+vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
+vtm tm_src 0 dc 0
+vin_p in_p 0 sin(0.6 0.2 {signal_frequency})
+vin_n in_n 0 sin(0.6 -0.2 {signal_frequency})
+
+.control
+set num_threads=1
+save clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+tran 0.1n 2730n 0 0.5n
+wrdata ripple.txt clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+.endc
+.end

@@ -1,0 +1,15 @@
+taisamp staircase
+.include $ROOT/bench/common/slice.inc
+.include $ROOT/build/bench/staircase_input.inc
+
+* reset released at 15 ns, normal mode
+vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
+vtm tm_src 0 dc 0
+
+.control
+set num_threads=1
+save clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 stop_a stop_b
+tran 0.1n 830n 0 0.5n
+wrdata staircase.txt clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 stop_a stop_b
+.endc
+.end

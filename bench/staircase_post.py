@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Staircase figures from one run"""
+
+from make_staircase import LEVELS, PERIOD, sample_instants
+from measure.codes import read_codes
+from measure.staircase import clipped, max_error_lsb
+from measure.timing import conversion_times
+from measure.run import load, main_guard
+from measure.waves import WaveError
+
+
+def main():
+    waves, vdd = load("staircase.txt", ["stop_a", "stop_b"])
+
+    # match each code to its level by sample instant
+    instants = sample_instants()
+    found = {}
+    for instant, channel, code in read_codes(waves, vdd):
+        index = round((instant - instants[0]) / PERIOD)
+        if 0 <= index < len(LEVELS) and abs(instant - instants[index]) < 1e-9:
+            found[index] = (channel, code)
+    missing = [index for index in range(len(LEVELS)) if index not in found]
+    if missing:
+        raise WaveError(f"no code for levels {missing}")
+    channels = {channel for channel, _ in found.values()}
+    if channels != {"a", "b"}:
+        raise WaveError(f"codes came from channels {sorted(channels)} only")
+
+    inner = range(1, len(LEVELS) - 1)
+    error = max_error_lsb([LEVELS[i] for i in inner], [found[i][1] for i in inner])
+    print("staircase: codes " + " ".join(str(found[i][1]) for i in range(len(LEVELS))))
+    print(f"end_codes_ok = {int(clipped(found[0][1], found[len(LEVELS) - 1][1]))}")
+    print(f"max_error_lsb = {error:.4f}")
+    times = conversion_times(waves, vdd)
+    print(f"conversion_ns = {max(times) * 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    main_guard("staircase_post", main)

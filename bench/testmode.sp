@@ -1,0 +1,15 @@
+taisamp test mode
+.include $ROOT/bench/common/slice.inc
+.include $ROOT/build/bench/testmode_input.inc
+
+* non-zero trims, so neither channel sits exactly on its threshold
+.param trim_a=3 trim_b=-2
+vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
+
+.control
+set num_threads=1
+save clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+tran 0.1n 3270n 0 0.5n
+wrdata testmode.txt clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+.endc
+.end

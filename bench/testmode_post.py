@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Test-mode code error from one run"""
+
+from make_testmode import PERIOD, SKIPPED, schedule, sample_instant
+from measure.codes import read_codes
+from measure.run import load, main_guard
+from measure.staircase import fit_line
+from measure.waves import WaveError
+
+
+def main():
+    waves, vdd = load("testmode.txt")
+    samples, entries = schedule()
+    found = {}
+    for instant, channel, code in read_codes(waves, vdd):
+        index = round((instant - sample_instant(0)) / PERIOD)
+        if 0 <= index < len(samples) and abs(instant - sample_instant(index)) < 1e-9:
+            found[index] = (channel, code)
+
+    # offset code of each channel from the DC sweep
+    offset = {}
+    sweep = [index for index, (_, test) in enumerate(samples) if not test and abs(samples[index][0]) < 0.1]
+    for channel in ("a", "b"):
+        points = [(samples[i][0], found[i][1]) for i in sweep if i in found and found[i][0] == channel]
+        if len(points) < 4:
+            raise WaveError(f"channel {channel} has {len(points)} DC sweep codes")
+        offset[channel], _ = fit_line(*zip(*points))
+        print(f"testmode: channel {channel} code at zero input {offset[channel]:.3f}")
+
+    # every test-mode code after the first two of an entry
+    errors = {"a": [], "b": []}
+    first = 0
+    for _, last in entries:
+        while not samples[first][1]:
+            first += 1
+        for index in range(first + SKIPPED, last + 1):
+            if index not in found:
+                raise WaveError(f"no code for test-mode sample {index}")
+            channel, code = found[index]
+            errors[channel].append(code - offset[channel])
+        first = last + 1
+    for channel in ("a", "b"):
+        if len(errors[channel]) != 64:
+            raise WaveError(f"channel {channel} has {len(errors[channel])} test-mode codes, 64 expected")
+        print(f"testmode: channel {channel} codes off by {min(errors[channel]):+.2f} to {max(errors[channel]):+.2f}")
+    print(f"code_error = {max(abs(e) for e in errors['a'] + errors['b']):.3f}")
+
+
+if __name__ == "__main__":
+    main_guard("testmode_post", main)

@@ -1,0 +1,89 @@
+Design failures
+===============
+
+Each entry is a failure met while the slice was designed, with its cause and
+the fix that was made. Block runs are the scratch runs of the block benches in
+``bench/blocks``; slice runs are the benches in ``bench``.
+
+Front sampler and SAR switches
+------------------------------
+
+Late bottom-plate reset overstressed the precharge devices
+   The bottom plate of the bootstrap capacitor was first reset after the main
+   gate had discharged, to avoid an input glitch at turn-off. The capacitor top
+   then sat at vin + vdd with the gate already at 0 V, so 1.5 to 1.8 V stood
+   across the precharge devices. The bottom plate and the switched well now
+   reset on the same edge as the gate discharge.
+
+Bootstrap capacitor left uncharged by an operating point with the clock high
+   A block run that started with the clock high began with an uncharged
+   bootstrap capacitor, because the operating point does not charge it, and at
+   ss_cold the SAR switch never closed (90 LSB of error). Every bench now
+   starts fclk, phi_a and phi_b low and raises them later.
+
+Ron bench pulled the open middle node below ground
+   The 100 uA test currents drove the open middle node to -0.38 V while the
+   switch was off, which forward-biased junctions and spoiled the stress check.
+   The bench now loads that node with 5 kohm to ground.
+
+Turn-on transients above vdd (not fixed)
+   At each turn-on the bootstrap helper devices see up to 1.45 V for 20 to
+   40 ps at ff_cold (1.32 V): the gate undershoots to -0.08 V through the
+   inverted clock's coupling, and the PMOS gate overshoots to 1.39 V. The main
+   switches stay within vdd. A slower, split inverted clock and a weaker
+   gate pull-up are the fixes still to be tried, and the item is on the
+   pending list.
+
+Common-mode short
+-----------------
+
+The PMOS of a transmission gate does nothing at ss_cold
+   At ss and -40 C, the PMOS threshold plus body effect left it off between 0.6
+   and 0.8 V, and even a 56 um PMOS did not lower Ron. The short is now one long
+   NMOS a side (48 um / 1 um, as the kit's threshold falls with length), with
+   no PMOS and no tm inverter.
+
+Fingers raised the short's Ron in the model
+   The same 48 um NMOS gave 728 ohm with one finger, 944 ohm with two and
+   1290 ohm with four at ss_cold. The device keeps one finger, and a layout must
+   keep wide fingers or add width.
+
+Phase generator
+---------------
+
+phi_a and phi_b overlapped
+   The long-channel delay inverters had equal NMOS and PMOS widths, so a falling
+   input was delayed much more than a rising one and the non-overlap went
+   negative. Every slow stage now has a PMOS about 2.7 times wider.
+
+Slow divider output
+   Clock to output took 0.4 to 0.6 ns, because one minimum-size
+   transmission-gate node drove both delay chains and the phase gates. The
+   latch devices were widened, and a separate inverter makes qb from qa.
+
+cnv came 0.6 ns after phi fell
+   cnv was taken from the non-overlap chain's output. It is now the NOR of the
+   divider output and phi delayed by about 0.35 ns in its own long-channel
+   chain, so it rises after phi falls and drops early, at the divider edge.
+
+Test mode missed a window at ss_cold
+   Clocked by phi_a or phi_b, the re-timing flop's first latch could load only
+   in the non-overlap gap of 0.3 ns or less. An AOI22 now makes a clock that is
+   low from the divider edge to the window start. A first attempt that opened
+   the second latch while that clock was low would have changed tm at the
+   divider edge, before the old window closed, and was not kept.
+
+The planted fault's first point was too weak
+   Taking the non-overlap chain's input from the clock gave only 0.2 ns of
+   overlap. The fault now moves the one label that feeds both devices of the
+   OAI's delayed input, and phi_a and rst_a then rise 0.84 ns before phi_b falls
+   at tt.
+
+Capacitor DAC
+-------------
+
+Common-mode glitch during a step
+   The side driven through the local polarity inverter moves about one inverter
+   delay after the other, so the common mode jumps by up to 107 mV for a moment
+   during an MSB step. It settles to 0.04 mV and lies inside the MSB settling
+   time. It is kept, and noted here for the comparator's input range.

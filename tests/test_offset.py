@@ -1,0 +1,153 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from measure.waves import WaveError, read_wrdata
+
+BENCH = Path(__file__).resolve().parents[1] / "bench" / "offset.py"
+spec = importlib.util.spec_from_file_location("offset_bench", BENCH)
+offset = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(offset)
+
+RESOLUTION = 2 * offset.SPAN_MV / 2 ** offset.STEPS
+
+
+class Comparators:
+    """Both channels as ideal comparators whose offset adds to the input."""
+
+    def __init__(self, offsets_mv):
+        self.offsets = offsets_mv
+        self.calls = 0
+
+    def __call__(self, levels):
+        self.calls += 1
+        return [level + offset_mv > 0 for level, offset_mv in zip(levels, self.offsets)]
+
+
+@pytest.mark.parametrize("offsets_mv", [(3.7, -1.2), (-1.2, 3.7), (-7.45, -0.3), (0.3, 12.9), (15.2, 2.0)])
+def test_offsets_are_found_within_the_resolution(offsets_mv):
+    comparators = Comparators(offsets_mv)
+    found = offset.offsets(comparators)
+    for measured, true in zip(found, offsets_mv):
+        assert abs(measured - true) <= RESOLUTION
+    assert comparators.calls == offset.STEPS
+
+
+def test_an_offset_beyond_the_span_widens_once():
+    comparators = Comparators((27.5, -4.0))
+    found = offset.offsets(comparators)
+    assert found[0] == pytest.approx(27.5, abs=2 * RESOLUTION)
+    assert found[1] == pytest.approx(-4.0, abs=RESOLUTION)
+
+
+@pytest.mark.parametrize("offsets_mv", [(45.0, 1.0), (1.0, -45.0)])
+def test_an_offset_beyond_the_widened_span_fails(offsets_mv):
+    with pytest.raises(offset.BenchError, match="no flip point"):
+        offset.offsets(Comparators(offsets_mv))
+
+
+def test_a_comparator_stuck_high_breaks_the_bracket():
+    with pytest.raises(offset.BenchError, match="no flip point within .* channel a"):
+        offset.offsets(lambda levels: [True, levels[1] > 1.0])
+
+
+def test_a_wrong_number_of_decisions_fails():
+    with pytest.raises(offset.BenchError, match="decisions for 2 channels"):
+        offset.offsets(lambda levels: [True])
+
+
+def test_nearest_neighbour_takes_the_smaller_magnitude():
+    assert offset.nearest_neighbour([0.9, -0.4]) == -0.4
+    assert offset.nearest_neighbour([-0.4, 0.9]) == -0.4
+
+
+def test_neighbour_codes_stop_at_the_range():
+    assert offset.neighbour_codes([15, -3], 1) == [None, -2]
+    assert offset.neighbour_codes([15, -16], -1) == [14, None]
+
+
+def waves(phi_a_fall, phi_b_fall, rises, stop=50e-9, step=0.01e-9):
+    """Sampled waves with phi edges and comparator outputs rising at given instants."""
+    count = int(round(stop / step)) + 1
+    time = [index * step for index in range(count)]
+    data = {"time": time}
+
+    def falling(at):
+        return [1.2 if instant < at else 0.0 for instant in time]
+
+    def rising(at):
+        return [0.0 if at is None or instant < at else 1.2 for instant in time]
+
+    data["phi_a"], data["phi_b"] = falling(phi_a_fall), falling(phi_b_fall)
+    for node in ("outp_a", "outn_a", "outp_b", "outn_b"):
+        data[node] = rising(rises.get(node))
+    return data
+
+
+@pytest.mark.parametrize("rises, expected", [
+    ({"outp_a": 41.9e-9, "outn_a": 42.9e-9, "outn_b": 22.0e-9}, (True, False)),
+    ({"outn_a": 41.9e-9, "outp_b": 22.0e-9, "outn_b": 23.0e-9}, (False, True)),
+])
+def test_first_decision_takes_the_first_rise_after_phi(rises, expected):
+    data = waves(41.3e-9, 21.3e-9, rises)
+    decision_a, fall_a = offset.first_decision(data, 1.2, "a", offset.RESET_RELEASE)
+    decision_b, fall_b = offset.first_decision(data, 1.2, "b", offset.RESET_RELEASE)
+    assert (decision_a, decision_b) == expected
+    assert fall_a == pytest.approx(41.3e-9, abs=0.02e-9)
+    assert fall_b == pytest.approx(21.3e-9, abs=0.02e-9)
+
+
+def test_a_missing_decision_fails():
+    data = waves(41.3e-9, 21.3e-9, {"outp_b": 22.0e-9})
+    with pytest.raises(offset.BenchError, match="channel a made no decision"):
+        offset.first_decision(data, 1.2, "a", offset.RESET_RELEASE)
+
+
+def test_a_decision_from_before_phi_falls_is_not_taken():
+    data = waves(41.3e-9, 21.3e-9, {"outp_a": 12.0e-9})
+    with pytest.raises(offset.BenchError, match="no decision"):
+        offset.first_decision(data, 1.2, "a", offset.RESET_RELEASE)
+
+
+def test_a_phi_that_never_falls_fails():
+    data = waves(math.inf, 21.3e-9, {})
+    with pytest.raises(offset.BenchError, match="phi_a never falls"):
+        offset.first_decision(data, 1.2, "a", offset.RESET_RELEASE)
+
+
+def test_missing_simulator_output_fails(tmp_path):
+    with pytest.raises(WaveError, match="no simulator output"):
+        read_wrdata(tmp_path / "sim01.txt", offset.NODES)
+
+
+def test_garbled_simulator_output_fails(tmp_path):
+    path = tmp_path / "sim01.txt"
+    path.write_text("0 1.2 0 0\n1e-9 oops 1e-9 0\n")
+    with pytest.raises(WaveError):
+        read_wrdata(path, offset.NODES)
+
+
+def fake_ngspice(folder, script):
+    """An ngspice stand-in on PATH that runs a shell script."""
+    binary = folder / "bin"
+    binary.mkdir()
+    program = binary / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    return binary
+
+
+@pytest.mark.parametrize("script, message", [
+    ("exit 1\n", "ngspice failed"),
+    ("echo 'Instance: acosim Message: d_cosim failed to load simulation binary'\n", "failed to load"),
+    ("exit 0\n", "no simulator output"),
+    ("echo '0 1.2' > sim01.txt\n", "columns"),
+])
+def test_a_failed_or_silent_simulation_fails(tmp_path, monkeypatch, script, message):
+    binary = fake_ngspice(tmp_path, script)
+    monkeypatch.setenv("PATH", f"{binary}:{__import__('os').environ['PATH']}")
+    env = {"header": "header.spice", "netlist": "cells.spice", "folder": tmp_path, "vdd": 1.2}
+    with pytest.raises((offset.BenchError, WaveError), match=message):
+        offset.normal_decisions(offset.Simulator(env), (1.0, -1.0), (0, 0))
