@@ -46,3 +46,25 @@ build: netlists cosim $(BUILD)/bench/staircase_input.inc $(BUILD)/bench/testmode
 $(BUILD)/bench/testmode_input.inc: bench/make_testmode.py
 	@mkdir -p $(BUILD)/bench
 	$(PYTHON) bench/make_testmode.py $@
+
+# main job: SNDR of the slice at typical, with its spectrum
+.PHONY: sndr
+sndr: build
+	signoff sim signoff/taisamp.toml sndr --corner tt --samples 0 --out $(BUILD)/sndr
+	$(PYTHON) bench/plot_spectrum.py $(BUILD)/sndr/spec/sndr/tt/codes.txt $(BUILD)/sndr/sndr_spectrum.png
+
+# unit tests of the measurement code
+.PHONY: test
+test:
+	$(PYTHON) -m pytest -q tests
+
+# everything that CI runs
+.PHONY: check
+check: build
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	$(MAKE) test || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status

@@ -79,6 +79,40 @@ The planted fault's first point was too weak
    OAI's delayed input, and phi_a and rst_a then rise 0.84 ns before phi_b falls
    at tt.
 
+Comparator
+----------
+
+Trim carry step of 0.38 mV
+   One polarity of each trim bit came straight from the pin and the other
+   through a minimum inverter, so the 16-unit sign bit lost part of its
+   capacitance and the -1 to 0 step fell to 0.38 mV. Both polarities now come
+   from internal inverters whose width scales with the bit weight.
+
+Systematic offset of +0.9 mV
+   The unpaired test-mode half-step device still loads its integration node
+   with about two half-steps of capacitance when off. A matching device that is
+   always off now loads the other integration node.
+
+Offset sigma of 4.1 mV
+   The latch NMOS (2 um / 0.13 um) is divided by a gain of only about 4.5 from
+   the integration phase. The latch NMOS is now 3 um / 0.3 um and the input pair
+   24 um / 0.45 um, which gave 2.9 mV over 8 samples at tt. The longer latch
+   channel also made decisions faster.
+
+Decision time of 0.70 ns at ss_cold
+   At 1.08 V and -40 C the latch nodes sit near 0.58 V, where neither device
+   type has much drive, so regeneration was slow. Larger reset devices on the
+   integration nodes, so that they are fully reset before re-arm, the latch
+   change above and a 10 um tail brought it to 0.61 ns.
+
+Trim range of -9.0 to +8.4 mV at ss_cold (not fixed)
+   The capacitive trim step at ss_cold is 0.55 times its tt value. With an
+   ideal 1 fF imbalance in place of the trim devices the ratio is already 0.72,
+   so a 1.0 mV step at tt cannot reach 12 mV at ss_cold even with perfect
+   capacitors. Longer trim devices and a weaker tail changed neither. A trim
+   that tracks the input pair's gm would hold the range, and the item is on
+   the pending list.
+
 Capacitor DAC
 -------------
 

@@ -4,8 +4,9 @@
 .param vcm_level=0.6 vref_span=0.47
 .param vrefp_level={vcm_level+vref_span/2} vrefn_level={vcm_level-vref_span/2}
 
-* supply through the package, with an optional ramp and ripple
-.param supply_start={vdd} supply_ramp=1n ripple_amplitude=0
+* supply through the package, ramped so that the operating point is the
+* trivial one with everything off, and an optional ripple
+.param supply_start=0 supply_ramp=5n ripple_amplitude=0
 vsupply vdd_src 0 pwl(0 {supply_start} {supply_ramp} {vdd})
 vripple vdd_ripple vdd_src dc 0 sin(0 {ripple_amplitude} 3.125meg)
 rsupply vdd_ripple vdd_pkg 0.5
