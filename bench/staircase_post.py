@@ -4,13 +4,15 @@
 from make_staircase import LEVELS, PERIOD, sample_instants
 from measure.codes import read_codes
 from measure.staircase import clipped, max_error_lsb
-from measure.timing import conversion_times
+from measure.staircase import fit_line
+from measure.timing import conversion_times, settling_margins
 from measure.run import load, main_guard
 from measure.waves import WaveError
 
 
 def main():
-    waves, vdd = load("staircase.txt", ["stop_a", "stop_b"])
+    extra = ["stop_a", "stop_b", "top_ap", "top_an", "top_bp", "top_bn", "clock_a", "clock_b"]
+    waves, vdd = load("staircase.txt", extra)
 
     # match each code to its level by sample instant
     instants = sample_instants()
@@ -33,6 +35,14 @@ def main():
     print(f"max_error_lsb = {error:.4f}")
     times = conversion_times(waves, vdd)
     print(f"conversion_ns = {max(times) * 1e9:.4f}")
+
+    # settling of each DAC step before the next comparison, 0.1 LSB at the input
+    lsb = 1 / fit_line([LEVELS[i] for i in inner], [found[i][1] for i in inner])[1]
+    margins = []
+    for channel in ("a", "b"):
+        difference = [p - n for p, n in zip(waves[f"top_{channel}p"], waves[f"top_{channel}n"])]
+        margins += settling_margins(waves["time"], difference, waves[f"clock_{channel}"], vdd, lsb)
+    print(f"settling_margin_ns = {min(margins) * 1e9:.4f}")
 
 
 if __name__ == "__main__":

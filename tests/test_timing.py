@@ -59,3 +59,48 @@ def test_no_window_fails():
     record["phi_b"] = [0.0] * len(record["time"])
     with pytest.raises(WaveError):
         conversion_times(record, VDD)
+
+
+def settling_record(taus, step=0.2, lsb=0.0033):
+    """One conversion: a DAC step after each decision settling with its own
+    time constant, and comparator edges every 1.2 ns."""
+    import math
+    edges = [1e-9 + 1.2e-9 * k for k in range(len(taus) + 1)]
+    time = [i * 5e-12 for i in range(int(12e-9 / 5e-12))]
+    difference, clock = [], []
+    for t in time:
+        value = 0.0
+        for k, tau in enumerate(taus):
+            start = edges[k] + 0.4e-9
+            if t > start:
+                value += step / 2 ** k * (1 - math.exp(-(t - start) / tau))
+        difference.append(value)
+        clock.append(VDD if any(0 <= t - e < 0.3e-9 for e in edges) else 0.0)
+    return time, difference, clock, edges, lsb
+
+
+@pytest.mark.parametrize("taus", [(50e-12, 100e-12), (100e-12, 50e-12)])
+def test_slowest_settling_found_in_either_order(taus):
+    import math
+    from measure.timing import settling_margins
+    time, difference, clock, edges, lsb = settling_record(taus)
+    margins = settling_margins(time, difference, clock, VDD, lsb)
+    assert len(margins) == 2
+    # settled when the remaining step falls under 0.1 LSB
+    expected = [0.8e-9 - tau * math.log(0.2 / 2 ** k / (0.1 * lsb)) for k, tau in enumerate(taus)]
+    assert margins == [pytest.approx(e, abs=20e-12) for e in expected]
+    assert min(margins) == pytest.approx(min(expected), abs=20e-12)
+
+
+def test_unsettled_step_has_no_margin():
+    from measure.timing import settling_margins
+    time, difference, clock, edges, lsb = settling_record((2e-9,))
+    assert settling_margins(time, difference, clock, VDD, lsb)[0] < 20e-12
+
+
+def test_lone_comparisons_fail():
+    from measure.timing import settling_margins
+    time = [i * 1e-9 for i in range(40)]
+    clock = [VDD if i % 10 == 5 else 0.0 for i in range(40)]
+    with pytest.raises(WaveError):
+        settling_margins(time, [0.0] * 40, clock, VDD, 0.0033)

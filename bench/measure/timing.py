@@ -24,3 +24,31 @@ def conversion_times(waves, vdd):
     if not found:
         raise WaveError("no whole conversion window in the record")
     return found
+
+
+def settling_margins(time, difference, clock, vdd, lsb, tolerance=0.1, gap=4e-9):
+    """Time from the top-plate difference settling to each later comparison.
+
+    clock is the comparator's own evaluate clock. Its rising edges group into
+    conversions wherever two lie more than gap apart; the first edge of each
+    conversion follows the sample and has no DAC step before it. For every
+    other edge, the difference is settled from the last instant at which it
+    lay more than tolerance LSB from its value just before the edge.
+    """
+    edges = crossings(time, clock, vdd / 2, rising=True)
+    margins = []
+    for previous, edge in zip(edges, edges[1:]):
+        if edge - previous > gap:
+            continue
+        index = max(i for i in range(len(time)) if time[i] < edge)
+        final = difference[index]
+        settled = previous
+        while index > 0 and time[index] > previous:
+            if abs(difference[index] - final) > tolerance * lsb:
+                settled = time[index]
+                break
+            index -= 1
+        margins.append(edge - settled)
+    if not margins:
+        raise WaveError("no comparison followed another within a conversion")
+    return margins

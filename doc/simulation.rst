@@ -1,0 +1,54 @@
+Simulator settings
+==================
+
+Every slice bench runs with ``reltol=3e-4`` and ``xtrtol=7``. The co-simulated
+logic brings XSPICE devices into each deck, and ngspice then lowers the
+transient tolerance ``trtol`` from 7 to 1 unless ``xtrtol`` restores it. The
+two settings were chosen from one 200 ns run of the whole slice at tt with a
+DC input of +0.3 V differential, repeated at four tolerances. The figure
+compared is the top-plate difference of each channel at its first comparison,
+averaged over its second to fourth samples, and the codes of all nine samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Channel A (mV)
+     - Channel B (mV)
+     - Codes after start-up
+     - CPU-minutes per simulated us
+   * - reltol=1e-4 (trtol lowered to 1)
+     - 290.5
+     - 290.4
+     - 220 on both channels
+     - about 28
+   * - reltol=1e-4 xtrtol=7
+     - 290.3
+     - 290.3
+     - 220 on both channels
+     - 14.7
+   * - reltol=3e-4 xtrtol=7
+     - 290.6
+     - 289.5
+     - 220 on both channels
+     - 8.9
+   * - reltol=1e-3 xtrtol=7
+     - 305.4
+     - 302.2
+     - 224 and 225
+     - 2.5 to 5
+
+With ``reltol=1e-3`` the sampled difference was 12 to 15 mV (4 to 5 LSB) off,
+and unequal between the channels, which showed in a staircase as a 3 to 4 %
+gain difference between channels that the circuit does not have. Restoring
+``trtol`` moved nothing by more than 0.3 mV. ``reltol=3e-4`` stays within
+1 mV (0.3 LSB) of the finest run on channel B and within 0.1 mV on channel A,
+at a third of its cost, and it is the setting of every bench. The CPU rates
+were read on a machine shared with other runs, so they compare with each
+other and are higher than a quiet machine gives.
+
+Every slice bench also ramps the supply from 0 V in 5 ns (the board's
+``supply_ramp``), so the operating point is the trivial one with every node at
+0 V. Started at full supply, the operating point of the slice failed to
+converge at ``reltol=1e-4``, and a failed operating point leaves latches in an
+undefined state.
