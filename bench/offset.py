@@ -1,38 +1,26 @@
 #!/usr/bin/env python3
 """Offset bench: channel offsets, trim search and residuals"""
 
-import os
-import re
-import subprocess
 import sys
-from pathlib import Path
 
+from measure.decks import ROOT, environment, run_ngspice
 from measure.search import TRIM_MAX, TRIM_MIN, trim_search
-from measure.waves import WaveError, crossings, read_wrdata
+from measure.waves import WaveError, crossings
 
-ROOT = Path(__file__).resolve().parents[1]
 CHANNELS = ("a", "b")
-NODES = ["phi_a", "phi_b", "outp_a", "outn_a", "outp_b", "outn_b", "tm"]
+NODES = ["outp_a", "outn_a", "outp_b", "outn_b"]
 VCM = 0.6
-RESET_RELEASE = 15e-9
+VREF_SPAN = 0.47
 SPAN_MV = 20.0
 STEPS = 11
 WIDENING = 2.0
 
-# Channel B's window is open at reset release, so B samples first (phi_b
-# falls near 21 ns) and A second (phi_a falls near 41 ns). The middle nodes
-# carry B's level until LEVEL_SWITCH and A's after it.
-LEVEL_SWITCH = 31e-9
-SETTLING = 8e-9
-NORMAL_STOP = 44e-9
-
-# The re-timed tm rises with phi_a near 22 ns, just after phi_b's first fall,
-# so test mode reads A's first conversion and B's second (phi_b falls near
-# 61 ns).
-TESTMODE_STOP = 64e-9
-
-# A decision is a rise of outp or outn within this time after phi falls.
+# Each simulation is one comparison a channel: the top plates sit at their
+# levels through 10 kohm from the operating point on, start rises at 1 ns and
+# the first rise of outp or outn within 3 ns is the decision.
+START = 1e-9
 DECISION_WINDOW = 3e-9
+STOP = START + DECISION_WINDOW
 
 
 class BenchError(RuntimeError):
@@ -41,29 +29,18 @@ class BenchError(RuntimeError):
 
 # Pure logic
 
-def first_decision(waves, vdd, channel, after):
-    """The first decision of a channel after its first phi fall past `after`.
-
-    Returns (decision, phi_fall), decision True when outp rises first.
-    """
-    time = waves["time"]
-    threshold = vdd / 2
-    falls = [t for t in crossings(time, waves[f"phi_{channel}"], threshold, rising=False) if t > after]
-    if not falls:
-        raise BenchError(f"phi_{channel} never falls after {after * 1e9:.1f} ns")
-    start = falls[0]
+def decision(waves, vdd, channel):
+    """True when outp rises first after start, False for outn."""
     rises = {}
     for side in ("outp", "outn"):
-        edges = [t for t in crossings(time, waves[f"{side}_{channel}"], threshold) if start < t <= start + DECISION_WINDOW]
+        edges = [t for t in crossings(waves["time"], waves[f"{side}_{channel}"], vdd / 2) if START < t <= STOP]
         if edges:
             rises[side] = edges[0]
     if not rises:
-        raise BenchError(
-            f"channel {channel} made no decision within {DECISION_WINDOW * 1e9:.1f} ns "
-            f"of phi_{channel} falling at {start * 1e9:.2f} ns")
+        raise BenchError(f"channel {channel} made no decision within {DECISION_WINDOW * 1e9:.1f} ns of start")
     if len(rises) == 2 and rises["outp"] == rises["outn"]:
-        raise BenchError(f"channel {channel}: outp and outn rise together at {start * 1e9:.2f} ns")
-    return min(rises, key=rises.get) == "outp", start
+        raise BenchError(f"channel {channel}: outp and outn rise together")
+    return min(rises, key=rises.get) == "outp"
 
 
 def bisect_together(decide, lows, highs, steps):
@@ -163,65 +140,47 @@ def nearest_neighbour(residuals):
 
 # Simulation
 
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except (KeyError, ValueError) as missing:
-        raise BenchError(f"signoff environment incomplete: {missing}") from None
+def trim_sources(channel, code):
+    """Two's complement trim pins at logic levels."""
+    value = code + 32
+    return [f"vtrim_{channel}{bit} trim_{channel}{bit} 0 dc {{vdd*{(value >> bit) & 1}}}" for bit in range(5)]
 
 
-def expand(path):
-    """Text of a project include, with $ROOT and nested bench includes resolved.
-
-    ngspice does not expand $ROOT, and d_cosim only reports a library it
-    cannot load, so every project include is inlined with the path filled in.
-    """
-    lines = []
-    for line in Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and Path(match.group(1)).is_relative_to(ROOT / "bench"):
-            lines.append(expand(match.group(1)))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def input_sources(levels_mv):
-    """Middle-node sources: channel B's level first, then channel A's."""
-    level_a, level_b = (level / 1000 for level in levels_mv)
-    edge = 1e-9
-
-    def side(name, node, sign):
-        first, second = VCM + sign * level_b / 2, VCM + sign * level_a / 2
-        return (f"{name} {node} 0 pwl(0 {first:.9f} {LEVEL_SWITCH:.4e} {first:.9f} "
-                f"{LEVEL_SWITCH + edge:.4e} {second:.9f})")
-
-    return [side("vin_p", "in_p", 1), side("vin_n", "in_n", -1)]
+def channel_lines(channel, level_mv):
+    """One sar_channel with its DAC at reset and its top plates held at vcm
+    plus and minus half the level."""
+    level = level_mv / 1000
+    trims = " ".join(f"trim_{channel}{bit}" for bit in range(4, -1, -1))
+    return [
+        f"vtop_{channel}p top_{channel}p_source 0 dc {VCM + level / 2:.9f}",
+        f"vtop_{channel}n top_{channel}n_source 0 dc {VCM - level / 2:.9f}",
+        f"rtop_{channel}p top_{channel}p_source top_{channel}p 10k",
+        f"rtop_{channel}n top_{channel}n_source top_{channel}n 10k",
+        f"xchannel_{channel} top_{channel}p top_{channel}n " + "0 " * 14
+        + f"0 start 0 outp_{channel} outn_{channel} {trims} tm vrefp vrefn vcm vdd 0 sar_channel",
+    ]
 
 
-def deck(env, name, levels_mv, trims, test_mode, stop):
-    mode = "{vdd}" if test_mode else "0"
+def deck(env, name, levels_mv, trims, test_mode):
     lines = [
         f"taisamp offset {name}",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        expand(ROOT / "bench/common/channels.inc"),
-        f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 0.1e-9:.4e} {{vdd}})",
-        f"vtm tm_src 0 dc {mode}",
-        *input_sources(levels_mv),
-        f".param trim_a={trims[0]} trim_b={trims[1]}",
-        "* ramp the supply up from zero, because the operating point at full",
-        "* supply can fail to converge with the latches undefined",
-        ".param supply_start=0",
+        f".include {ROOT / 'spice/sar_channel.spice'}",
+        "vdd vdd 0 dc {vdd}",
+        f"vrefp vrefp 0 dc {VCM + VREF_SPAN / 2}",
+        f"vrefn vrefn 0 dc {VCM - VREF_SPAN / 2}",
+        f"vvcm vcm 0 dc {VCM}",
+        f"vtm tm 0 dc {'{vdd}' if test_mode else 0}",
+        f"vstart start 0 pwl(0 0 {START:.4e} 0 {START + 50e-12:.4e} {{vdd}})",
+    ]
+    for channel, level, code in zip(CHANNELS, levels_mv, trims):
+        lines += trim_sources(channel, code) + channel_lines(channel, level)
+    lines += [
         ".control",
         "set num_threads=1",
         "save " + " ".join(NODES),
-        f"tran 0.1n {stop:.4e} 0 0.5n",
+        f"tran 10p {STOP:.4e}",
         f"wrdata {name}.txt " + " ".join(NODES),
         ".endc",
         ".end",
@@ -230,57 +189,32 @@ def deck(env, name, levels_mv, trims, test_mode, stop):
 
 
 class Simulator:
-    """Runs one ngspice process a simulation and keeps the CPU time."""
+    """Runs one ngspice process a comparison of both channels."""
 
     def __init__(self, env):
         self.env = env
         self.count = 0
-        self.cpu_seconds = 0.0
 
-    def run(self, levels_mv, trims, test_mode, stop):
+    def decide(self, levels_mv, trims, test_mode):
         self.count += 1
         name = f"sim{self.count:02d}"
-        folder = self.env["folder"]
-        (folder / f"{name}.sp").write_text(deck(self.env, name, levels_mv, trims, test_mode, stop))
-        (folder / f"{name}.txt").unlink(missing_ok=True)
-        before = os.times()
-        with open(folder / f"{name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        after = os.times()
-        self.cpu_seconds += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        log_text = (folder / f"{name}.log").read_text(errors="replace")
-        if result.returncode:
-            raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {folder / (name + '.log')}")
-        for problem in ("failed to load", "Error", "error:"):
-            if problem in log_text:
-                raise BenchError(f"ngspice reported '{problem}' on {name}, see {folder / (name + '.log')}")
-        return read_wrdata(folder / f"{name}.txt", NODES)
+        text = deck(self.env, name, levels_mv, trims, test_mode)
+        waves = run_ngspice(self.env["folder"], name, text, NODES)
+        return [decision(waves, self.env["vdd"], channel) for channel in CHANNELS]
 
 
 def normal_decisions(simulator, levels_mv, trims):
-    """First decision of each channel in normal mode at its own input level."""
-    waves = simulator.run(levels_mv, trims, test_mode=False, stop=NORMAL_STOP)
-    vdd = simulator.env["vdd"]
-    decision_b, fall_b = first_decision(waves, vdd, "b", RESET_RELEASE)
-    decision_a, fall_a = first_decision(waves, vdd, "a", RESET_RELEASE)
-    if not fall_b < LEVEL_SWITCH < fall_a - SETTLING:
-        raise BenchError(
-            f"phi_b falls at {fall_b * 1e9:.2f} ns and phi_a at {fall_a * 1e9:.2f} ns, "
-            f"which the input schedule (levels swap at {LEVEL_SWITCH * 1e9:.0f} ns) does not fit")
-    text = " ".join(f"{channel} {level:+.4f} mV {'p' if decision else 'n'}"
-                    for channel, level, decision in zip(CHANNELS, levels_mv, (decision_a, decision_b)))
+    """Decision of each channel at its own input level."""
+    decisions = simulator.decide(levels_mv, trims, test_mode=False)
+    text = " ".join(f"{channel} {level:+.4f} mV {'p' if found else 'n'}"
+                    for channel, level, found in zip(CHANNELS, levels_mv, decisions))
     print(f"offset: trims {trims[0]:+d} {trims[1]:+d}, {text}", flush=True)
-    return [decision_a, decision_b]
+    return decisions
 
 
 def testmode_decisions(simulator, trims):
-    """First decision of each channel once the re-timed test mode holds."""
-    waves = simulator.run((0.0, 0.0), trims, test_mode=True, stop=TESTMODE_STOP)
-    vdd = simulator.env["vdd"]
-    entered = crossings(waves["time"], waves["tm"], vdd / 2)
-    if not entered:
-        raise BenchError("tm never rose in test mode")
-    decisions = [first_decision(waves, vdd, channel, entered[0])[0] for channel in CHANNELS]
+    """Decision of each channel at zero input with the test-mode half step."""
+    decisions = simulator.decide((0.0, 0.0), trims, test_mode=True)
     print(f"offset: test mode, trims {trims[0]:+d} {trims[1]:+d} decide {decisions}", flush=True)
     return decisions
 
@@ -328,8 +262,7 @@ def main():
         verdict = "is" if abs(residual[index]) <= nearest else "is NOT"
         print(f"offset: channel {channel}: code {trims[index]:+d} {verdict} the nearest", flush=True)
 
-    average = simulator.cpu_seconds / simulator.count
-    print(f"offset: {simulator.count} simulations, {simulator.cpu_seconds:.0f} CPU s, {average:.1f} s each", flush=True)
+    print(f"offset: {simulator.count} simulations", flush=True)
 
 
 if __name__ == "__main__":

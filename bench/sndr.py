@@ -1,18 +1,16 @@
 #!/usr/bin/env python3
 """SNDR bench: test-mode trim search, then a coherent record"""
 
-import os
-import subprocess
 import sys
-from pathlib import Path
 
 from measure.codes import read_codes
+from measure.decisions import first_decision
+from measure.decks import ROOT, environment, expand, run_ngspice
 from measure.run import CODE_NODES
 from measure.search import trim_search
 from measure.spectrum import analyse
-from measure.waves import WaveError, read_wrdata
+from measure.waves import WaveError, crossings
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 20e-9
 RECORD = 128
 SIGNAL_BIN = 61
@@ -21,52 +19,34 @@ FIRST_RECORD_SAMPLE = 120e-9
 RESET_RELEASE = 15e-9
 
 
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except (KeyError, ValueError) as missing:
-        raise WaveError(f"signoff environment incomplete: {missing}") from None
+DECISION_NODES = ["phi_a", "phi_b", "outp_a", "outn_a", "outp_b", "outn_b", "xdut.tm"]
 
 
-def deck(env, name, sources, stop, params):
+def deck(env, name, sources, stop, params, nodes):
     """A slice deck through signoff's header and netlist."""
-    slice_include = (ROOT / "bench/common/slice.inc").read_text().replace("$ROOT", str(ROOT))
     lines = [
         f"taisamp {name}",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        slice_include.replace("$ROOT", str(ROOT)),
+        expand(ROOT / "bench/common/slice.inc"),
         *sources,
         *(f".param {key}={value}" for key, value in params.items()),
         ".control",
         "set num_threads=1",
-        "save " + " ".join(CODE_NODES),
+        "save " + " ".join(nodes),
         f"tran 0.1n {stop:.4e} 0 0.5n",
-        f"wrdata {name}.txt " + " ".join(CODE_NODES),
+        f"wrdata {name}.txt " + " ".join(nodes),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(env, name, sources, stop, params):
-    """Run one deck and return its codes."""
-    folder = env["folder"]
-    (folder / f"{name}.sp").write_text(deck(env, name, sources, stop, params))
-    for stale in (folder / f"{name}.txt",):
-        stale.unlink(missing_ok=True)
+def simulate(env, name, sources, stop, params, nodes=CODE_NODES):
+    """Run one deck and return its waves."""
     print(f"sndr: running {name} ({stop * 1e9:.0f} ns)", flush=True)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode:
-        raise WaveError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
-    waves = read_wrdata(folder / f"{name}.txt", CODE_NODES)
-    return read_codes(waves, env["vdd"])
+    text = deck(env, name, sources, stop, params, nodes)
+    return run_ngspice(env["folder"], name, text, [node.split(".")[-1] for node in nodes])
 
 
 def control_sources(test_mode):
@@ -78,16 +58,14 @@ def control_sources(test_mode):
 
 
 def first_decisions(env, trims, step):
-    """First decision of each channel in test mode, read as the MSB of its
-    third code after reset, so that the re-timed mode has settled."""
+    """First decision of each channel in test mode, taken in the first
+    window that the re-timed test mode covers whole."""
     sources = control_sources(True) + ["vin_p in_p 0 dc 0.6", "vin_n in_n 0 dc 0.6"]
-    records = simulate(env, f"trim{step}", sources, 190e-9, {"trim_a": trims[0], "trim_b": trims[1]})
-    decisions = []
-    for channel in ("a", "b"):
-        codes = [code for instant, name, code in records if name == channel and instant > RESET_RELEASE]
-        if len(codes) < 3:
-            raise WaveError(f"channel {channel} gave {len(codes)} test-mode codes, 3 needed")
-        decisions.append(codes[2] >= 128)
+    waves = simulate(env, f"trim{step}", sources, 66e-9, {"trim_a": trims[0], "trim_b": trims[1]}, DECISION_NODES)
+    entered = [t for t in crossings(waves["time"], waves["tm"], env["vdd"] / 2) if t > RESET_RELEASE]
+    if not entered:
+        raise WaveError("the re-timed test mode never rose")
+    decisions = [first_decision(waves, env["vdd"], channel, entered[0] + PERIOD / 2)[0] for channel in ("a", "b")]
     print(f"sndr: trims a {trims[0]:+d} b {trims[1]:+d} give first decisions {decisions}", flush=True)
     return decisions
 
@@ -105,7 +83,8 @@ def main():
         f"vin_p in_p 0 sin(0.6 {AMPLITUDE / 2} {frequency:.6e})",
         f"vin_n in_n 0 sin(0.6 {-AMPLITUDE / 2} {frequency:.6e})",
     ]
-    records = simulate(env, "record", sources, stop, {"trim_a": trims[0], "trim_b": trims[1]})
+    waves = simulate(env, "record", sources, stop, {"trim_a": trims[0], "trim_b": trims[1]})
+    records = read_codes(waves, env["vdd"], RESET_RELEASE)
     codes = [code for instant, _, code in records if instant > FIRST_RECORD_SAMPLE - PERIOD / 2][:RECORD]
     if len(codes) < RECORD:
         raise WaveError(f"record holds {len(codes)} codes, {RECORD} needed")

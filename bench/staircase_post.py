@@ -33,7 +33,9 @@ def main():
     print("staircase: codes " + " ".join(str(found[i][1]) for i in range(len(LEVELS))))
     print(f"end_codes_ok = {int(clipped(found[0][1], found[len(LEVELS) - 1][1]))}")
     print(f"max_error_lsb = {error:.4f}")
-    times = conversion_times(waves, vdd)
+    # timing of the conversions of the staircase, start-up left out
+    start = instants[0] - PERIOD
+    times = conversion_times(waves, vdd, start)
     print(f"conversion_ns = {max(times) * 1e9:.4f}")
 
     # settling of each DAC step before the next comparison, 0.1 LSB at the input
@@ -41,7 +43,7 @@ def main():
     margins = []
     for channel in ("a", "b"):
         difference = [p - n for p, n in zip(waves[f"top_{channel}p"], waves[f"top_{channel}n"])]
-        margins += settling_margins(waves["time"], difference, waves[f"clock_{channel}"], vdd, lsb)
+        margins += settling_margins(waves["time"], difference, waves[f"clock_{channel}"], vdd, lsb, start=start)
     print(f"settling_margin_ns = {min(margins) * 1e9:.4f}")
 
 

@@ -29,7 +29,7 @@ def first_good_sample(records, release):
 
 def main():
     waves, vdd = load("startup.txt")
-    first, settled = first_good_sample(read_codes(waves, vdd), RESET_RELEASE)
+    first, settled = first_good_sample(read_codes(waves, vdd, RESET_RELEASE), RESET_RELEASE)
     print(f"startup: settled codes a {settled['a']} b {settled['b']}")
     print(f"first_good_sample = {first}")
 

@@ -121,3 +121,45 @@ Common-mode glitch during a step
    delay after the other, so the common mode jumps by up to 107 mV for a moment
    during an MSB step. It settles to 0.04 mV and lies inside the MSB settling
    time. It is kept, and noted here for the comparator's input range.
+
+Slice
+-----
+
+Channels converting with 3 to 4 % different gains (a simulator setting)
+   The first staircase at tt gave 3.4 LSB, with channel A's gain 3 to 4 %
+   above channel B's. A block run of the sampling path at reltol=1e-4 showed
+   the two channels within 0.06 % of each other. At reltol=1e-3 the
+   integration of the SAR switch's turn-off, a race of a few picoseconds
+   between the gate discharge and the bootstrap capacitor's bottom-plate
+   reset, left 12 to 15 mV of error that differed from edge to edge. Every
+   bench now runs at reltol=3e-4, with which the staircase at tt gave
+   0.67 LSB. The race itself is real: it draws charge from the floating middle
+   node and costs about 1.4 % of common gain, and a turn-off order that draws
+   none is the fix still to be made.
+
+The logic silently missing from a command bench
+   A command bench inlined slice.inc with $ROOT filled in, but logic.inc,
+   which slice.inc includes, kept the literal $ROOT, so d_cosim printed that it
+   could not load the logic and ngspice ran on without it. Every command bench
+   now inlines the bench includes recursively and fails on an error in the
+   ngspice log.
+
+The comparator free-running during reset
+   cnv_a is high while reset holds the divider, so channel A's comparator
+   decided about 16 times on an unsampled input before reset was released.
+   At ff_cold one of those decisions stopped the transient with a time step
+   too small. The logic now holds stop high while rst_n is low.
+
+Channel B's first sample after reset
+   Reset holds phi_b high, so channel B's bootstrap capacitor is never charged
+   before its first window ends, and that first sample does not track the
+   input. The start-up figure counts it (the first good sample is the
+   second), and phase_gen should hold both phases low during reset.
+
+An offset bench too slow for CI
+   The first offset bench ran the channels alone, from reset, for every
+   comparison of its bisections: about 50 simulations of 44 to 64 ns a sample,
+   40 to 90 CPU-minutes a sample and 11 to 24 CPU-hours for the 16 samples.
+   It now runs both channels' DAC and comparator from a held top-plate level,
+   one comparison each in a 4 ns run. The SAR switch's share of the offset
+   (0.5 mV in the offset budget) is left out, and the pending list says so.

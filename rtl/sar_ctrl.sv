@@ -34,7 +34,9 @@ module sar_ctrl (
         end
     end
 
-    assign stop = (pointer == 8'b0);
+    // Hold the comparator while reset is asserted, so it never free-runs
+    // on an input that was never sampled.
+    assign stop = !rst_n || (pointer == 8'b0);
 
     // Time-out: the next phi ends the conversion, keeping any
     // pre-installed bit of a comparison that never resolved.

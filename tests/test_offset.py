@@ -68,53 +68,41 @@ def test_neighbour_codes_stop_at_the_range():
     assert offset.neighbour_codes([15, -16], -1) == [14, None]
 
 
-def waves(phi_a_fall, phi_b_fall, rises, stop=50e-9, step=0.01e-9):
-    """Sampled waves with phi edges and comparator outputs rising at given instants."""
+def waves(rises, stop=4e-9, step=0.005e-9):
+    """Sampled comparator outputs rising at given instants."""
     count = int(round(stop / step)) + 1
     time = [index * step for index in range(count)]
     data = {"time": time}
-
-    def falling(at):
-        return [1.2 if instant < at else 0.0 for instant in time]
-
-    def rising(at):
-        return [0.0 if at is None or instant < at else 1.2 for instant in time]
-
-    data["phi_a"], data["phi_b"] = falling(phi_a_fall), falling(phi_b_fall)
     for node in ("outp_a", "outn_a", "outp_b", "outn_b"):
-        data[node] = rising(rises.get(node))
+        at = rises.get(node)
+        data[node] = [0.0 if at is None or instant < at else 1.2 for instant in time]
     return data
 
 
 @pytest.mark.parametrize("rises, expected", [
-    ({"outp_a": 41.9e-9, "outn_a": 42.9e-9, "outn_b": 22.0e-9}, (True, False)),
-    ({"outn_a": 41.9e-9, "outp_b": 22.0e-9, "outn_b": 23.0e-9}, (False, True)),
+    ({"outp_a": 1.4e-9, "outn_a": 1.9e-9, "outn_b": 1.5e-9}, [True, False]),
+    ({"outn_a": 1.4e-9, "outp_b": 1.5e-9, "outn_b": 1.6e-9}, [False, True]),
 ])
-def test_first_decision_takes_the_first_rise_after_phi(rises, expected):
-    data = waves(41.3e-9, 21.3e-9, rises)
-    decision_a, fall_a = offset.first_decision(data, 1.2, "a", offset.RESET_RELEASE)
-    decision_b, fall_b = offset.first_decision(data, 1.2, "b", offset.RESET_RELEASE)
-    assert (decision_a, decision_b) == expected
-    assert fall_a == pytest.approx(41.3e-9, abs=0.02e-9)
-    assert fall_b == pytest.approx(21.3e-9, abs=0.02e-9)
+def test_decision_takes_the_first_rise_after_start(rises, expected):
+    data = waves(rises)
+    assert [offset.decision(data, 1.2, channel) for channel in "ab"] == expected
 
 
 def test_a_missing_decision_fails():
-    data = waves(41.3e-9, 21.3e-9, {"outp_b": 22.0e-9})
     with pytest.raises(offset.BenchError, match="channel a made no decision"):
-        offset.first_decision(data, 1.2, "a", offset.RESET_RELEASE)
+        offset.decision(waves({"outp_b": 1.5e-9}), 1.2, "a")
 
 
-def test_a_decision_from_before_phi_falls_is_not_taken():
-    data = waves(41.3e-9, 21.3e-9, {"outp_a": 12.0e-9})
+def test_a_rise_before_start_is_not_a_decision():
     with pytest.raises(offset.BenchError, match="no decision"):
-        offset.first_decision(data, 1.2, "a", offset.RESET_RELEASE)
+        offset.decision(waves({"outp_a": 0.5e-9}), 1.2, "a")
 
 
-def test_a_phi_that_never_falls_fails():
-    data = waves(math.inf, 21.3e-9, {})
-    with pytest.raises(offset.BenchError, match="phi_a never falls"):
-        offset.first_decision(data, 1.2, "a", offset.RESET_RELEASE)
+def test_trim_pins_carry_twos_complement():
+    pins = offset.trim_sources("a", -3)
+    assert [line.split("{vdd*")[1].rstrip("}") for line in pins] == ["1", "0", "1", "1", "1"]
+    pins = offset.trim_sources("b", 5)
+    assert [line.split("{vdd*")[1].rstrip("}") for line in pins] == ["1", "0", "1", "0", "0"]
 
 
 def test_missing_simulator_output_fails(tmp_path):

@@ -104,3 +104,8 @@ def test_lone_comparisons_fail():
     clock = [VDD if i % 10 == 5 else 0.0 for i in range(40)]
     with pytest.raises(WaveError):
         settling_margins(time, [0.0] * 40, clock, VDD, 0.0033)
+
+
+def test_conversions_before_start_are_left_out():
+    times = conversion_times(waves(12e-9, 15e-9), VDD, start=30e-9)
+    assert times == [pytest.approx(15e-9, abs=0.2e-9)]

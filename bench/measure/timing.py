@@ -3,8 +3,9 @@
 from .waves import WaveError, crossings
 
 
-def conversion_times(waves, vdd):
-    """Time from each phi falling to its channel's stop rising, both channels.
+def conversion_times(waves, vdd, start=0.0):
+    """Time from each phi falling after start to its channel's stop rising,
+    both channels.
 
     A conversion whose stop never rises before its channel's next phi rises
     has timed out, and counts as that whole window.
@@ -15,18 +16,18 @@ def conversion_times(waves, vdd):
     for channel in ("a", "b"):
         ends = crossings(time, waves[f"stop_{channel}"], half, rising=True)
         rises = crossings(time, waves[f"phi_{channel}"], half, rising=True)
-        for start in crossings(time, waves[f"phi_{channel}"], half, rising=False):
-            window = [rise for rise in rises if rise > start]
-            if not window:
+        for fall in crossings(time, waves[f"phi_{channel}"], half, rising=False):
+            window = [rise for rise in rises if rise > fall]
+            if fall < start or not window:
                 continue
-            finished = [end for end in ends if start < end < window[0]]
-            found.append((finished[0] if finished else window[0]) - start)
+            finished = [end for end in ends if fall < end < window[0]]
+            found.append((finished[0] if finished else window[0]) - fall)
     if not found:
         raise WaveError("no whole conversion window in the record")
     return found
 
 
-def settling_margins(time, difference, clock, vdd, lsb, tolerance=0.1, gap=4e-9):
+def settling_margins(time, difference, clock, vdd, lsb, tolerance=0.1, gap=4e-9, start=0.0):
     """Time from the top-plate difference settling to each later comparison.
 
     clock is the comparator's own evaluate clock. Its rising edges group into
@@ -35,7 +36,7 @@ def settling_margins(time, difference, clock, vdd, lsb, tolerance=0.1, gap=4e-9)
     other edge, the difference is settled from the last instant at which it
     lay more than tolerance LSB from its value just before the edge.
     """
-    edges = crossings(time, clock, vdd / 2, rising=True)
+    edges = [edge for edge in crossings(time, clock, vdd / 2, rising=True) if edge > start]
     margins = []
     for previous, edge in zip(edges, edges[1:]):
         if edge - previous > gap:

@@ -1,0 +1,57 @@
+"""Command-bench decks and ngspice runs"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waves import WaveError, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[2]
+PROBLEMS = ("failed to load", "Error", "error:")
+
+
+def environment():
+    """What signoff gives a command bench."""
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except (KeyError, ValueError) as missing:
+        raise WaveError(f"signoff environment incomplete: {missing}") from None
+
+
+def expand(path):
+    """Text of a project include, with $ROOT and nested bench includes resolved.
+
+    ngspice does not expand $ROOT, and d_cosim only reports a library it
+    cannot load, so every project include is inlined with the path filled in.
+    """
+    lines = []
+    for line in Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and Path(match.group(1)).is_relative_to(ROOT / "bench"):
+            lines.append(expand(match.group(1)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def run_ngspice(folder, name, text, names):
+    """Write and run one deck, one thread, and read the wrdata table it
+    writes to NAME.txt. A non-zero exit or an error in the log fails."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode:
+        raise WaveError(f"ngspice failed on {name} (exit {result.returncode}), see {folder / (name + '.log')}")
+    for problem in PROBLEMS:
+        if problem in log_text:
+            raise WaveError(f"ngspice reported '{problem}' on {name}, see {folder / (name + '.log')}")
+    return read_wrdata(folder / f"{name}.txt", names)
