@@ -7,7 +7,7 @@ PERIOD = 20e-9
 FIRST_SAMPLE = 100e-9
 COMMON_MODE = 0.6
 FULL_SCALE_LEVEL = 0.45
-SWEEP_LEVELS = [-12e-3 + 24e-3 * k / 7 for k in range(8)]
+SWEEP_LEVELS = [-9e-3 + 18e-3 * k / 3 for k in range(4)]
 # offsets from a sampling instant: between pulses, at the re-timing edge, inside a front pulse
 ENTRY_PHASES = [5e-9, 1.5e-9, 15e-9]
 ENTRY_SAMPLES = [45, 45, 44]

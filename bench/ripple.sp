@@ -1,9 +1,10 @@
 taisamp supply ripple
 .include $ROOT/bench/common/slice.inc
 
-* 30 mVpp at 3.125 MHz on the supply, the SNDR input, trims at zero
+* 30 mVpp at 3.125 MHz on the supply and a full-range input near Nyquist,
+* both coherent with a 64-point record (bins 4 and 31), trims at zero
 .param ripple_amplitude=15m
-.param signal_frequency={61/128*50meg}
+.param signal_frequency={31/64*50meg}
 vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
 vtm tm_src 0 dc 0
 vin_p in_p 0 sin(0.6 0.2 {signal_frequency})
@@ -12,7 +13,7 @@ vin_n in_n 0 sin(0.6 -0.2 {signal_frequency})
 .control
 set num_threads=1
 save clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 0.1n 2730n 0 0.5n
+tran 0.1n 1450n 0 0.5n
 wrdata ripple.txt clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

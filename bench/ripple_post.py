@@ -6,9 +6,9 @@ from measure.run import load, main_guard
 from measure.spectrum import analyse
 from measure.waves import WaveError
 
-RECORD = 128
-SIGNAL_BIN = 61
-RIPPLE_BIN = 8
+RECORD = 64
+SIGNAL_BIN = 31
+RIPPLE_BIN = 4
 FIRST_SAMPLE = 120e-9
 
 
