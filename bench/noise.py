@@ -9,6 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from measure.decks import environment
 from measure.waves import WaveError, crossings, read_wrdata, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -139,19 +140,6 @@ def dac_view(config_text):
 
 
 # Simulation
-
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-        }
-    except (KeyError, ValueError) as missing:
-        raise BenchError(f"signoff environment incomplete: {missing}") from None
-
 
 COMPARATOR_PINS = "start stop outp outn trim4 trim3 trim2 trim1 trim0 tm vdd 0 comparator"
 CONTROLS = [

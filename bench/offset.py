@@ -181,6 +181,7 @@ def deck(env, name, levels_mv, trims, test_mode):
         "set num_threads=1",
         "save " + " ".join(NODES),
         f"tran 10p {STOP:.4e}",
+        "rusage time",
         f"wrdata {name}.txt " + " ".join(NODES),
         ".endc",
         ".end",

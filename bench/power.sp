@@ -12,6 +12,7 @@ vin_n in_n 0 sin(0.6 -0.2 {signal_frequency})
 set num_threads=1
 save vsupply#branch vrefp_src#branch vrefn_src#branch vvcm_src#branch
 tran 0.1n 1000n 0 0.5n
+rusage time
 
 * average each source's power over whole conversions after start-up
 meas tran supply_current avg vsupply#branch from=200n to=1000n

@@ -14,6 +14,7 @@ vin_n in_n 0 sin(0.6 -0.2 {signal_frequency})
 set num_threads=1
 save clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 tran 0.1n 1450n 0 0.5n
+rusage time
 wrdata ripple.txt clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

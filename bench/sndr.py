@@ -35,6 +35,7 @@ def deck(env, name, sources, stop, params, nodes):
         "set num_threads=1",
         "save " + " ".join(nodes),
         f"tran 0.1n {stop:.4e} 0 0.5n",
+        "rusage time",
         f"wrdata {name}.txt " + " ".join(nodes),
         ".endc",
         ".end",

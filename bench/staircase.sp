@@ -10,6 +10,7 @@ vtm tm_src 0 dc 0
 set num_threads=1
 save clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 stop_a stop_b xdut.top_ap xdut.top_an xdut.top_bp xdut.top_bn xdut.xchannel_a.xcomparator.ck xdut.xchannel_b.xcomparator.ck
 tran 0.1n 830n 0 0.5n
+rusage time
 wrdata staircase.txt clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 stop_a stop_b xdut.top_ap xdut.top_an xdut.top_bp xdut.top_bn xdut.xchannel_a.xcomparator.ck xdut.xchannel_b.xcomparator.ck
 .endc
 .end

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Staircase figures from one run"""
 
+import os
+
 from make_staircase import LEVELS, PERIOD, sample_instants
 from measure.codes import read_codes
 from measure.staircase import clipped, max_error_lsb
@@ -31,6 +33,9 @@ def main():
     inner = range(1, len(LEVELS) - 1)
     error = max_error_lsb([LEVELS[i] for i in inner], [found[i][1] for i in inner])
     print("staircase: codes " + " ".join(str(found[i][1]) for i in range(len(LEVELS))))
+    with open(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt"), "w") as table:
+        for index, level in enumerate(LEVELS):
+            table.write(f"{level:.6f} {found[index][0]} {found[index][1]}\n")
     print(f"end_codes_ok = {int(clipped(found[0][1], found[len(LEVELS) - 1][1]))}")
     print(f"max_error_lsb = {error:.4f}")
     # timing of the conversions of the staircase, start-up left out

@@ -13,6 +13,7 @@ vin_n in_n 0 dc {0.6-startup_level/2}
 set num_threads=1
 save clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 tran 0.1n 500n 0 0.5n
+rusage time
 wrdata startup.txt clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

@@ -10,6 +10,7 @@ vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
 set num_threads=1
 save clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 tran 0.1n 3110n 0 0.5n
+rusage time
 wrdata testmode.txt clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

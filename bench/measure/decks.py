@@ -19,6 +19,7 @@ def environment():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "folder": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
         }
     except (KeyError, ValueError) as missing:
         raise WaveError(f"signoff environment incomplete: {missing}") from None
