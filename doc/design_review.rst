@@ -77,8 +77,9 @@ the pending list.
      - degrades margin at ss_cold
      - The comparator's re-arm waits for its outputs to reset and for a
        long-channel delay that covers logic_ns and DAC settling.
-     - staircase prints conversion_ns; the per-bit settling margin is not
-       printed yet and is pending.
+     - staircase prints conversion_ns and the least settling margin of any
+       bit; the margin is positive but only tens of picoseconds, and is
+       pending.
    * - DR8
      - The logic cannot store a decision in 0.3 ns and nothing checks its
        delay.

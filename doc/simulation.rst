@@ -52,3 +52,12 @@ Every slice bench also ramps the supply from 0 V in 5 ns (the board's
 0 V. Started at full supply, the operating point of the slice failed to
 converge at ``reltol=1e-4``, and a failed operating point leaves latches in an
 undefined state.
+
+``cshunt=1e-17`` adds 10 aF from every node to ground. Without it, a first
+whole CI run stopped twice with a time step that collapsed to 6e-22 s: the
+staircase at ss_cold 215 ns into its run, and the second trial of the
+test-mode trim search of the sndr bench at ss_cold with mismatch sample 2,
+33 ns into its run. That trial run again alone stopped at the same instant
+with the same options, and ran to its end both with ``cshunt=1e-17``
+(53 CPU-seconds) and with ``method=gear`` (67 CPU-seconds). The added
+capacitance is four orders below the smallest wire load of the cells.

@@ -61,6 +61,15 @@ and holds each figure to its limit. Its last line is the verdict: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
 
+## Simulation cost
+
+The slice simulates at about 9 CPU-minutes for each microsecond of simulated
+time at reltol=3e-4 (the bench table below gives each bench's own rate), with
+one ngspice thread a run. A whole CI run holds about 75 us of slice
+simulation; it takes CI_WALL on the 8 cores of the machine it ran on. The
+sndr bench dominates: nine runs of 3 us each, at tt and at every corner with
+two mismatch samples.
+
 ## Use
 
 On a fresh machine, two commands set you up:
