@@ -68,3 +68,11 @@ check: build
 	$(MAKE) test || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# datasheet plots from a signoff run folder
+RUN ?= $(BUILD)/signoff/taisamp
+.PHONY: plots
+plots:
+	$(PYTHON) bench/plot_staircase.py $(RUN)/spec/staircase/tt/codes.txt doc/staircase_tt.png
+	$(PYTHON) bench/plot_spectrum.py $(RUN)/spec/sndr/tt/codes.txt doc/sndr_spectrum_tt.png
+	$(PYTHON) bench/bench_times.py $(RUN)/spec

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in
-it, and then fixed. The table keeps each finding with its failing case, its
-severity, the fix and the test or run that covers it. A second review of the
-plan added R1 and R2. Where the covering run belongs to a part that is not
+The taisamp architecture was reviewed before any design work, and then fixed.
+The table keeps each finding with its failing case, its severity, the fix and
+the test or run that covers it. A second reading of the architecture added R1
+and R2. Where the covering run belongs to a part that is not
 built yet, the last column says which part brings it, and the case stands on
 the pending list.
 
@@ -103,7 +103,7 @@ the pending list.
        they measure.
      - The README's bench table and each landing's closing note.
    * - DR11
-     - Row 4 needs the extracted DAC, which the plan never drew.
+     - Row 4 needs the extracted DAC, which the architecture never drew.
      - verification gap
      - cdac is drawn by its own layout script and extracted with capacitance
        only.

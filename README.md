@@ -48,8 +48,8 @@ pre-installed 1 and the bits below it at 0.
 RESULTS_TABLE
 
 Every figure comes from the schematic (transistors with junction areas and
-estimated wire loads, the co-simulated logic, the bench board of the
-architecture), none yet from an extracted layout or the model. Rows not yet
+estimated wire loads, the co-simulated logic and the bench board of
+`bench/common/board.inc`), none yet from an extracted layout or the model. Rows not yet
 met, and parts not yet built, are listed in `signoff/pending`, which CI
 prints.
 
@@ -90,6 +90,6 @@ BENCH_TABLE
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with the run that covers each finding
+- `doc/design_review.rst`: the review of the architecture, with the run that covers each finding
 - `doc/failures.rst`: design failures met on the way, with cause and fix
 - `doc/simulation.rst`: the simulator settings and why
