@@ -2,6 +2,10 @@ taisamp staircase
 .include $ROOT/bench/common/slice.inc
 .include $ROOT/build/bench/staircase_input.inc
 
+* integrate with gear here, because trap stopped this bench at ff_cold with a
+* time step that collapsed to 6e-22 s; gear costs about 1.6 times the CPU
+.option method=gear
+
 * reset released at 15 ns, normal mode
 vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
 vtm tm_src 0 dc 0

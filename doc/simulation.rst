@@ -61,3 +61,10 @@ test-mode trim search of the sndr bench at ss_cold with mismatch sample 2,
 with the same options, and ran to its end both with ``cshunt=1e-17``
 (53 CPU-seconds) and with ``method=gear`` (67 CPU-seconds). The added
 capacitance is four orders below the smallest wire load of the cells.
+
+Even so, trap integration stopped the staircase at ff_cold 387 ns into its
+run, with the same collapsed time step, and ``itl4=100`` did not help. The
+same run with ``method=gear`` went through in 1.6 times the CPU time. The
+staircase deck therefore integrates with gear, and every command bench runs
+a simulation whose trap time step collapses once more with gear (the
+``_gear`` decks and logs in its run folder).

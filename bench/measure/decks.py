@@ -41,18 +41,34 @@ def expand(path):
     return "\n".join(lines)
 
 
+COLLAPSED = "Timestep too small"
+
+
 def run_ngspice(folder, name, text, names):
     """Write and run one deck, one thread, and read the wrdata table it
-    writes to NAME.txt. A non-zero exit or an error in the log fails."""
+    writes to NAME.txt. A non-zero exit or an error in the log fails.
+
+    A trap integration whose time step collapses is run once more with gear,
+    as NAME_gear, because trap stops on some of the slice's edges.
+    """
     folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    (folder / f"{name}.txt").unlink(missing_ok=True)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    log_text, result = _run(folder, name, text)
+    if COLLAPSED in log_text:
+        title, _, rest = text.partition("\n")
+        name = f"{name}_gear"
+        print(f"{name}: the time step collapsed with trap, running again with gear", flush=True)
+        log_text, result = _run(folder, name, f"{title}\n.option method=gear\n{rest}")
     if result.returncode:
         raise WaveError(f"ngspice failed on {name} (exit {result.returncode}), see {folder / (name + '.log')}")
     for problem in PROBLEMS:
         if problem in log_text:
             raise WaveError(f"ngspice reported '{problem}' on {name}, see {folder / (name + '.log')}")
     return read_wrdata(folder / f"{name}.txt", names)
+
+
+def _run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return (folder / f"{name}.log").read_text(errors="replace"), result

@@ -1,0 +1,42 @@
+import os
+
+import pytest
+
+from measure.decks import run_ngspice
+from measure.waves import WaveError
+
+# an ngspice stand-in: trap collapses, gear writes a table
+COLLAPSING = """#!/bin/sh
+deck="$2"
+name="${deck%.sp}"
+if grep -q 'method=gear' "$deck"; then
+  printf '0 1.0\\n1e-9 1.1\\n' > "$name.txt"
+else
+  echo 'doAnalyses: TRAN:  Timestep too small; time = 3.3e-08, timestep = 6.25e-22: cause unrecorded.'
+fi
+"""
+
+
+def fake_ngspice(folder, script):
+    binary = folder / "bin"
+    binary.mkdir()
+    program = binary / "ngspice"
+    program.write_text(script)
+    program.chmod(0o755)
+    return binary
+
+
+def test_collapsed_trap_run_is_repeated_with_gear(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, COLLAPSING)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    waves = run_ngspice(tmp_path, "sim01", "title\nv1 a 0 1\n.end\n", ["a"])
+    assert waves["a"] == [1.0, 1.1]
+    assert (tmp_path / "sim01_gear.sp").read_text().splitlines()[:2] == ["title", ".option method=gear"]
+
+
+def test_gear_that_collapses_too_fails(tmp_path, monkeypatch):
+    script = "#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1e-8'\necho 'Error: tran simulation aborted'\n"
+    binary = fake_ngspice(tmp_path, script)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    with pytest.raises(WaveError, match="sim01_gear"):
+        run_ngspice(tmp_path, "sim01", "title\n.end\n", ["a"])
