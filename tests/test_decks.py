@@ -5,13 +5,15 @@ import pytest
 from measure.decks import run_ngspice
 from measure.waves import WaveError
 
-# an ngspice stand-in: trap collapses, gear writes a table
+# an ngspice stand-in: trap collapses after writing part of the table that the
+# deck's wrdata line names, gear writes all of it
 COLLAPSING = """#!/bin/sh
 deck="$2"
-name="${deck%.sp}"
+table=$(sed -n 's/^wrdata \\([^ ]*\\).*/\\1/p' "$deck")
 if grep -q 'method=gear' "$deck"; then
-  printf '0 1.0\\n1e-9 1.1\\n' > "$name.txt"
+  printf '0 1.0\\n1e-9 1.1\\n' > "$table"
 else
+  printf '0 1.0\\n' > "$table"
   echo 'doAnalyses: TRAN:  Timestep too small; time = 3.3e-08, timestep = 6.25e-22: cause unrecorded.'
 fi
 """
@@ -29,7 +31,7 @@ def fake_ngspice(folder, script):
 def test_collapsed_trap_run_is_repeated_with_gear(tmp_path, monkeypatch):
     binary = fake_ngspice(tmp_path, COLLAPSING)
     monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
-    waves = run_ngspice(tmp_path, "sim01", "title\nv1 a 0 1\n.end\n", ["a"])
+    waves = run_ngspice(tmp_path, "sim01", "title\nv1 a 0 1\nwrdata sim01.txt a\n.end\n", ["a"])
     assert waves["a"] == [1.0, 1.1]
     assert (tmp_path / "sim01_gear.sp").read_text().splitlines()[:2] == ["title", ".option method=gear"]
 

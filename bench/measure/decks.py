@@ -52,23 +52,25 @@ def run_ngspice(folder, name, text, names):
     as NAME_gear, because trap stops on some of the slice's edges.
     """
     folder = Path(folder)
-    log_text, result = _run(folder, name, text)
+    table = folder / f"{name}.txt"
+    log_text, result = _run(folder, name, text, table)
     if COLLAPSED in log_text:
         title, _, rest = text.partition("\n")
         name = f"{name}_gear"
         print(f"{name}: the time step collapsed with trap, running again with gear", flush=True)
-        log_text, result = _run(folder, name, f"{title}\n.option method=gear\n{rest}")
+        log_text, result = _run(folder, name, f"{title}\n.option method=gear\n{rest}", table)
     if result.returncode:
         raise WaveError(f"ngspice failed on {name} (exit {result.returncode}), see {folder / (name + '.log')}")
     for problem in PROBLEMS:
         if problem in log_text:
             raise WaveError(f"ngspice reported '{problem}' on {name}, see {folder / (name + '.log')}")
-    return read_wrdata(folder / f"{name}.txt", names)
+    return read_wrdata(table, names)
 
 
-def _run(folder, name, text):
+def _run(folder, name, text, table):
+    """Run NAME.sp, whose deck writes table, and return its log and result."""
     (folder / f"{name}.sp").write_text(text)
-    (folder / f"{name}.txt").unlink(missing_ok=True)
+    table.unlink(missing_ok=True)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     return (folder / f"{name}.log").read_text(errors="replace"), result

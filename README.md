@@ -45,7 +45,37 @@ pre-installed 1 and the bits below it at 0.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the transistor schematic. Runs: **CI** is the whole
+`make check` of commit 74fae92 in a fresh clone on 2026-12-19 (every bench at
+the corners and samples that its rows name); **staircase** is
+`signoff sim signoff/taisamp.toml staircase` at every corner on commit 745e912,
+which integrates that bench with gear; **sndr ff_cold 2** is that one record of
+the CI run simulated again with gear, as commit 745e912 does after a collapsed
+trap time step.
+
+| Row | Limit | Figure | Corners and samples | Run |
+|---|---|---|---|---|
+| convert_typical | at most 1 LSB | 0.55 LSB | tt | staircase |
+| convert_corners | at most 1.5 LSB | 0.58 LSB (worst, ff_cold) | every corner | staircase |
+| startup | at most 4 samples | 1 | every corner | CI |
+| sndr_typical | at least 45 dB | 46.0 dB | tt | CI |
+| sndr_corners | at least 43.5 dB | SNDR_CORNERS | every corner, 2 samples | CI, sndr ff_cold 2 |
+| supply_spur | at most -45 dBFS | -53.8 dBFS (worst, ss_cold) | every corner | CI |
+| thermal_noise | at most 0.9 mV | 0.39 mV (kT/C from the DAC schematic) | ss_hot | CI |
+| offset_sigma_a | at most 4 mV | 1.97 mV | tt, 16 samples | CI |
+| offset_sigma_b | at most 4 mV | 3.47 mV | tt, 16 samples | CI |
+| offset_trimmed | at most 0.6 mV | 0.52 mV (worst sample) | tt, 16 samples | CI |
+| testmode_code | at most 1 code | 1 code at ff_cold, 0 elsewhere | every corner | CI |
+| power | at most 1.5 mW | 0.25 mW analog; logic not yet measured | tt | CI |
+| model_match, model_noise | | not built yet | | |
+| logic_bench, logic_reset, flow rows | | not built yet | | |
+
+The staircase also prints the conversion time (9.5 ns at tt, 14.6 ns at
+ss_hot, 6.6 ns at ff_cold, against 18 ns) and the settling margin of the DAC
+before each comparison, which is positive but only 4 to 16 ps. At tt the sndr
+bench prints the fs/2 tone at -71.7 dBFS and the third harmonic at -54.9 dBFS.
+The full-scale range is 0.829 Vpp (309 codes a volt in the staircase at tt),
+so the 0.8 Vpp input sits at -0.31 dBFS.
 
 Every figure comes from the schematic (transistors with junction areas and
 estimated wire loads, the co-simulated logic and the bench board of
@@ -63,12 +93,14 @@ is on the pending list.
 
 ## Simulation cost
 
-The slice simulates at about 9 CPU-minutes for each microsecond of simulated
-time at reltol=3e-4 (the bench table below gives each bench's own rate), with
-one ngspice thread a run. A whole CI run holds about 75 us of slice
-simulation; it takes CI_WALL on the 8 cores of the machine it ran on. The
-sndr bench dominates: nine runs of 3 us each, at tt and at every corner with
-two mismatch samples.
+The slice simulates at about 8 CPU-minutes for each microsecond of simulated
+time (8.1 over the CI run of commit 74fae92, one ngspice thread a run, trap
+integration at reltol=3e-4). That CI run held 55 us of simulation and took
+80.5 minutes on the 8 cores of the machine it ran on, of which the benches took
+71 minutes and the planted fault 10 minutes. The sndr bench takes half of the
+CPU time (nine runs of 3 us, at tt and at every corner with two mismatch
+samples), and the test-mode bench most of the rest. A run whose trap time
+step collapses is repeated with gear, which costs about 1.6 times as much.
 
 ## Use
 
@@ -86,7 +118,35 @@ one corner.
 
 ## Benches
 
-BENCH_TABLE
+Each bench is a plain ngspice deck in `bench/` (with a post script where it
+needs one) or a Python command bench. The table gives the runs, simulated time
+and CPU seconds (ngspice's own analysis time) of each bench in the CI run of
+commit 74fae92, made by `bench/bench_times.py` from its run folder. Since
+then the staircase integrates with gear, about 1.6 times its CPU time. The
+noise bench runs three short .noise and transient decks in a few seconds.
+
+| Bench | Runs | Simulated (us) | CPU (s) | CPU-min per us |
+|---|---|---|---|---|
+| noise | 1 | 0.00 | 0 | - |
+| offset | 16 | 3.14 | 1653 | 8.8 |
+| power | 1 | 1.00 | 426 | 7.1 |
+| ripple | 4 | 5.80 | 2871 | 8.2 |
+| sndr | 9 | 27.54 | 13592 | 8.2 |
+| staircase | 4 | 3.32 | 1277 | 6.4 |
+| startup | 4 | 2.00 | 702 | 5.9 |
+| testmode | 4 | 12.44 | 6316 | 8.5 |
+| all | 43 | 55.24 | 26837 | 8.1 |
+
+| Bench | Rows | What it does |
+|---|---|---|
+| staircase | convert_typical, convert_corners | 32 DC levels and one beyond each end, alternating channels; prints max_error_lsb, conversion_ns and the least settling margin |
+| startup | startup | supply ramp over 100 ns, reset released at 150 ns, fixed input; prints the first sample from which every code is right |
+| sndr | sndr_typical, sndr_corners | the test-mode trim search, then a coherent 128-point record at bin 61 |
+| ripple | supply_spur | 30 mVpp at 3.125 MHz on vdd with a full-range input, 64-point record |
+| noise | thermal_noise | .noise on the comparator in its integration phase, T_int from a transient, kT/C of the DAC |
+| offset | offset_sigma_a, offset_sigma_b, offset_trimmed | DC bisection of each channel's offset, the test-mode trim search, bisection of the residual and of both neighbouring codes |
+| testmode | testmode_code | DC sweep for the offset with non-zero trims, then 64 test-mode conversions a channel over three entries at different phases |
+| power | power | analog power from a 1 us transient at tt; the logic's share needs the routed netlist |
 
 ## Documents
 
