@@ -163,3 +163,14 @@ An offset bench too slow for CI
    It now runs both channels' DAC and comparator from a held top-plate level,
    one comparison each in a 4 ns run. The SAR switch's share of the offset
    (0.5 mV in the offset budget) is left out, and the pending list says so.
+
+Time steps that collapse with trap integration
+   The first whole CI run with ``cshunt=1e-17`` still lost two runs to a time
+   step that collapsed to 6e-22 s: the staircase at ff_cold 387 ns into its
+   run, and the 128-point record of the sndr bench at ff_cold with mismatch
+   sample 2, 1.37 us into its run. Without a value at ff_cold, convert_corners
+   failed without the planted fault too, so the faults check could not use
+   it. ``itl4=100`` did not help. The staircase deck now integrates with gear,
+   which gave 0.55 to 0.58 LSB at every corner, and every command bench runs a
+   simulation whose trap time step collapses once more with gear. The lost
+   record, simulated again with gear, gave 43.7 dB.

@@ -59,7 +59,7 @@ trap time step.
 | convert_corners | at most 1.5 LSB | 0.58 LSB (worst, ff_cold) | every corner | staircase |
 | startup | at most 4 samples | 1 | every corner | CI |
 | sndr_typical | at least 45 dB | 46.0 dB | tt | CI |
-| sndr_corners | at least 43.5 dB | SNDR_CORNERS | every corner, 2 samples | CI, sndr ff_cold 2 |
+| sndr_corners | at least 43.5 dB | 43.6 dB (worst, ss_cold sample 2; 43.7 dB at ff_cold sample 2) | every corner, 2 samples | CI, sndr ff_cold 2 |
 | supply_spur | at most -45 dBFS | -53.8 dBFS (worst, ss_cold) | every corner | CI |
 | thermal_noise | at most 0.9 mV | 0.39 mV (kT/C from the DAC schematic) | ss_hot | CI |
 | offset_sigma_a | at most 4 mV | 1.97 mV | tt, 16 samples | CI |
