@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """SNDR bench: test-mode trim search, then a coherent record"""
 
+import os
 import sys
 
 from measure.codes import read_codes
@@ -22,10 +23,16 @@ RESET_RELEASE = 15e-9
 DECISION_NODES = ["phi_a", "phi_b", "outp_a", "outn_a", "outp_b", "outn_b", "xdut.tm"]
 
 
-def deck(env, name, sources, stop, params, nodes):
+# Trap integration collapsed on the record at ff_cold, so that record starts
+# with gear rather than losing a trap attempt of about 11 CPU-minutes.
+GEAR_CORNERS = ("ff_cold",)
+
+
+def deck(env, name, sources, stop, params, nodes, gear=False):
     """A slice deck through signoff's header and netlist."""
     lines = [
         f"taisamp {name}",
+        *([".option method=gear"] if gear else []),
         f".include {env['header']}",
         f".include {env['netlist']}",
         expand(ROOT / "bench/common/slice.inc"),
@@ -43,10 +50,10 @@ def deck(env, name, sources, stop, params, nodes):
     return "\n".join(lines) + "\n"
 
 
-def simulate(env, name, sources, stop, params, nodes=CODE_NODES):
+def simulate(env, name, sources, stop, params, nodes=CODE_NODES, gear=False):
     """Run one deck and return its waves."""
-    print(f"sndr: running {name} ({stop * 1e9:.0f} ns)", flush=True)
-    text = deck(env, name, sources, stop, params, nodes)
+    print(f"sndr: running {name} ({stop * 1e9:.0f} ns{', gear' if gear else ''})", flush=True)
+    text = deck(env, name, sources, stop, params, nodes, gear)
     return run_ngspice(env["folder"], name, text, [node.split(".")[-1] for node in nodes])
 
 
@@ -84,7 +91,8 @@ def main():
         f"vin_p in_p 0 sin(0.6 {AMPLITUDE / 2} {frequency:.6e})",
         f"vin_n in_n 0 sin(0.6 {-AMPLITUDE / 2} {frequency:.6e})",
     ]
-    waves = simulate(env, "record", sources, stop, {"trim_a": trims[0], "trim_b": trims[1]})
+    gear = os.environ.get("SIGNOFF_CORNER") in GEAR_CORNERS
+    waves = simulate(env, "record", sources, stop, {"trim_a": trims[0], "trim_b": trims[1]}, gear=gear)
     records = read_codes(waves, env["vdd"], RESET_RELEASE)
     codes = [code for instant, _, code in records if instant > FIRST_RECORD_SAMPLE - PERIOD / 2][:RECORD]
     if len(codes) < RECORD:

@@ -67,4 +67,8 @@ run, with the same collapsed time step, and ``itl4=100`` did not help. The
 same run with ``method=gear`` went through in 1.6 times the CPU time. The
 staircase deck therefore integrates with gear, and every command bench runs
 a simulation whose trap time step collapses once more with gear (the
-``_gear`` decks and logs in its run folder).
+``_gear`` decks and logs in its run folder). The sndr bench's record at
+ff_cold starts with gear, because trap collapsed there 1.37 us into the
+record of mismatch sample 2, and the lost trap attempt would lengthen the
+longest chain of a CI run by about 11 CPU-minutes. Run again with gear, that
+record gave 43.7 dB.
