@@ -49,9 +49,9 @@ Figures come from the transistor schematic. Runs: **CI** is the whole
 `make check` of commit 74fae92 in a fresh clone on 2026-12-19 (every bench at
 the corners and samples that its rows name); **staircase** is
 `signoff sim signoff/taisamp.toml staircase` at every corner on commit 745e912,
-which integrates that bench with gear; **sndr ff_cold 2** is that one record of
-the CI run simulated again with gear, as commit 745e912 does after a collapsed
-trap time step.
+which integrates that bench with gear; **sndr ff_cold 2** is the one record of
+the CI run that trap could not finish (ff_cold, mismatch sample 2), simulated
+again with gear, as the sndr bench now does at ff_cold from the start.
 
 | Row | Limit | Figure | Corners and samples | Run |
 |---|---|---|---|---|
@@ -100,7 +100,9 @@ integration at reltol=3e-4). That CI run held 55 us of simulation and took
 71 minutes and the planted fault 10 minutes. The sndr bench takes half of the
 CPU time (nine runs of 3 us, at tt and at every corner with two mismatch
 samples), and the test-mode bench most of the rest. A run whose trap time
-step collapses is repeated with gear, which costs about 1.6 times as much.
+step collapses is repeated with gear, which costs about 1.6 times as much, and
+the sndr record at ff_cold starts with gear. The benches are listed longest
+first in the configuration, so that the long runs start together.
 
 ## Use
 
