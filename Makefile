@@ -53,6 +53,27 @@ sndr: build
 	signoff sim signoff/taisamp.toml sndr --corner tt --samples 0 --out $(BUILD)/sndr
 	$(PYTHON) bench/plot_spectrum.py $(BUILD)/sndr/spec/sndr/tt/codes.txt $(BUILD)/sndr/sndr_spectrum.png
 
+# one block bench at one corner, outside CI
+BENCH ?= comparator_trim
+CORNER ?= tt
+.PHONY: block
+block: netlists
+	signoff sim bench/blocks/blocks.toml $(BENCH) --corner $(CORNER) --out $(BUILD)/blocks/$(BENCH)-$(CORNER)
+
+# sndr at the sign-off setting against reltol 1e-4: the tt record and every
+# record at one more corner, eight runs at once
+ACCURACY_CORNER ?= ss_cold
+ACCURACY := $(BUILD)/accuracy
+.PHONY: sndr-accuracy
+sndr-accuracy: build
+	@mkdir -p $(ACCURACY)
+	for config in signoff/taisamp.toml bench/accuracy/fine.toml; do \
+	  run=$(ACCURACY)/$$(basename $$config .toml); \
+	  signoff sim $$config sndr --corner tt --samples 0 --out $$run/tt > $$run.tt.log 2>&1 & \
+	  signoff sim $$config sndr --corner $(ACCURACY_CORNER) --out $$run/$(ACCURACY_CORNER) > $$run.corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) bench/accuracy/compare.py $(ACCURACY)/taisamp $(ACCURACY)/fine
+
 # unit tests of the measurement code
 .PHONY: test
 test:

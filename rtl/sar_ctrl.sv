@@ -34,15 +34,22 @@ module sar_ctrl (
         end
     end
 
-    // Hold the comparator while reset is asserted, so it never free-runs
-    // on an input that was never sampled.
-    assign stop = !rst_n || (pointer == 8'b0);
+    // Arm on the first sampling window after reset. Until then the DAC
+    // holds no sample, so the comparator is held and no code is taken.
+    logic armed;
+
+    always_ff @(posedge phi or negedge rst_n) begin
+        if (!rst_n) armed <= 1'b0;
+        else        armed <= 1'b1;
+    end
+
+    assign stop = !armed || (pointer == 8'b0);
 
     // Time-out: the next phi ends the conversion, keeping any
     // pre-installed bit of a comparison that never resolved.
     always_ff @(posedge phi or negedge rst_n) begin
-        if (!rst_n) code <= 8'b1000_0000;
-        else        code <= bits;
+        if (!rst_n)     code <= 8'b1000_0000;
+        else if (armed) code <= bits;
     end
 
 endmodule

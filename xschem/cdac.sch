@@ -93,19 +93,19 @@ C {lab_pin.sym} 520 1130 0 0 {name=p41 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 520 1100 0 0 {name=p42 sig_type=std_logic lab=vss}
 N 480 1000 480 1100 {}
 T {MSB step 0.4 ns ss_cold} 540 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1700 0 0 {name=Cph6 model=cap_cmim w=1.14e-6 l=1.14e-6 m=64 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1700 0 0 {name=Cph6[63:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1670 0 0 {name=p43 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 200 1730 0 0 {name=p44 sig_type=std_logic lab=bph6}
 T {64 units} 230 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 350 1700 0 0 {name=Cpl6 model=cap_cmim w=1.14e-6 l=1.14e-6 m=64 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 350 1700 0 0 {name=Cpl6[63:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 350 1670 0 0 {name=p45 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 350 1730 0 0 {name=p46 sig_type=std_logic lab=bpl6}
 T {64 units} 380 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1700 0 0 {name=Cnh6 model=cap_cmim w=1.14e-6 l=1.14e-6 m=64 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1700 0 0 {name=Cnh6[63:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1670 0 0 {name=p47 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 500 1730 0 0 {name=p48 sig_type=std_logic lab=bnh6}
 T {64 units} 530 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 650 1700 0 0 {name=Cnl6 model=cap_cmim w=1.14e-6 l=1.14e-6 m=64 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 650 1700 0 0 {name=Cnl6[63:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 1670 0 0 {name=p49 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 650 1730 0 0 {name=p50 sig_type=std_logic lab=bnl6}
 T {64 units} 680 1690 0 0 0.15 0.15 {}
@@ -175,19 +175,19 @@ C {lab_pin.sym} 1220 1130 0 0 {name=p91 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 1220 1100 0 0 {name=p92 sig_type=std_logic lab=vss}
 N 1180 1000 1180 1100 {}
 T {scaled by weight} 1240 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1700 0 0 {name=Cph5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 1700 0 0 {name=Cph5[31:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1670 0 0 {name=p93 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 900 1730 0 0 {name=p94 sig_type=std_logic lab=bph5}
 T {32 units} 930 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1050 1700 0 0 {name=Cpl5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 1700 0 0 {name=Cpl5[31:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 1670 0 0 {name=p95 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 1050 1730 0 0 {name=p96 sig_type=std_logic lab=bpl5}
 T {32 units} 1080 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=Cnh5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1700 0 0 {name=Cnh5[31:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1670 0 0 {name=p97 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 1200 1730 0 0 {name=p98 sig_type=std_logic lab=bnh5}
 T {32 units} 1230 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 1700 0 0 {name=Cnl5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 1700 0 0 {name=Cnl5[31:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 1670 0 0 {name=p99 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 1350 1730 0 0 {name=p100 sig_type=std_logic lab=bnl5}
 T {32 units} 1380 1690 0 0 0.15 0.15 {}
@@ -257,19 +257,19 @@ C {lab_pin.sym} 1920 1130 0 0 {name=p141 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 1920 1100 0 0 {name=p142 sig_type=std_logic lab=vss}
 N 1880 1000 1880 1100 {}
 T {scaled by weight} 1940 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1700 0 0 {name=Cph4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1700 0 0 {name=Cph4[15:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1670 0 0 {name=p143 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 1600 1730 0 0 {name=p144 sig_type=std_logic lab=bph4}
 T {16 units} 1630 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1750 1700 0 0 {name=Cpl4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1750 1700 0 0 {name=Cpl4[15:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1750 1670 0 0 {name=p145 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 1750 1730 0 0 {name=p146 sig_type=std_logic lab=bpl4}
 T {16 units} 1780 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 1700 0 0 {name=Cnh4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 1700 0 0 {name=Cnh4[15:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 1670 0 0 {name=p147 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 1900 1730 0 0 {name=p148 sig_type=std_logic lab=bnh4}
 T {16 units} 1930 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2050 1700 0 0 {name=Cnl4 model=cap_cmim w=1.14e-6 l=1.14e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2050 1700 0 0 {name=Cnl4[15:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2050 1670 0 0 {name=p149 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 2050 1730 0 0 {name=p150 sig_type=std_logic lab=bnl4}
 T {16 units} 2080 1690 0 0 0.15 0.15 {}
@@ -339,19 +339,19 @@ C {lab_pin.sym} 2620 1130 0 0 {name=p191 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 2620 1100 0 0 {name=p192 sig_type=std_logic lab=vss}
 N 2580 1000 2580 1100 {}
 T {scaled by weight} 2640 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 1700 0 0 {name=Cph3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 1700 0 0 {name=Cph3[7:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 1670 0 0 {name=p193 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 2300 1730 0 0 {name=p194 sig_type=std_logic lab=bph3}
 T {8 units} 2330 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2450 1700 0 0 {name=Cpl3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2450 1700 0 0 {name=Cpl3[7:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2450 1670 0 0 {name=p195 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 2450 1730 0 0 {name=p196 sig_type=std_logic lab=bpl3}
 T {8 units} 2480 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 1700 0 0 {name=Cnh3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 1700 0 0 {name=Cnh3[7:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1670 0 0 {name=p197 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 2600 1730 0 0 {name=p198 sig_type=std_logic lab=bnh3}
 T {8 units} 2630 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2750 1700 0 0 {name=Cnl3 model=cap_cmim w=1.14e-6 l=1.14e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2750 1700 0 0 {name=Cnl3[7:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2750 1670 0 0 {name=p199 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 2750 1730 0 0 {name=p200 sig_type=std_logic lab=bnl3}
 T {8 units} 2780 1690 0 0 0.15 0.15 {}
@@ -421,19 +421,19 @@ C {lab_pin.sym} 3320 1130 0 0 {name=p241 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 3320 1100 0 0 {name=p242 sig_type=std_logic lab=vss}
 N 3280 1000 3280 1100 {}
 T {scaled by weight} 3340 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 1700 0 0 {name=Cph2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 1700 0 0 {name=Cph2[3:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 1670 0 0 {name=p243 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 3000 1730 0 0 {name=p244 sig_type=std_logic lab=bph2}
 T {4 units} 3030 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3150 1700 0 0 {name=Cpl2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3150 1700 0 0 {name=Cpl2[3:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3150 1670 0 0 {name=p245 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 3150 1730 0 0 {name=p246 sig_type=std_logic lab=bpl2}
 T {4 units} 3180 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3300 1700 0 0 {name=Cnh2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3300 1700 0 0 {name=Cnh2[3:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 1670 0 0 {name=p247 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 3300 1730 0 0 {name=p248 sig_type=std_logic lab=bnh2}
 T {4 units} 3330 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3450 1700 0 0 {name=Cnl2 model=cap_cmim w=1.14e-6 l=1.14e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3450 1700 0 0 {name=Cnl2[3:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3450 1670 0 0 {name=p249 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 3450 1730 0 0 {name=p250 sig_type=std_logic lab=bnl2}
 T {4 units} 3480 1690 0 0 0.15 0.15 {}
@@ -503,19 +503,19 @@ C {lab_pin.sym} 4020 1130 0 0 {name=p291 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 4020 1100 0 0 {name=p292 sig_type=std_logic lab=vss}
 N 3980 1000 3980 1100 {}
 T {scaled by weight} 4040 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3700 1700 0 0 {name=Cph1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3700 1700 0 0 {name=Cph1[1:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3700 1670 0 0 {name=p293 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 3700 1730 0 0 {name=p294 sig_type=std_logic lab=bph1}
 T {2 units} 3730 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3850 1700 0 0 {name=Cpl1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3850 1700 0 0 {name=Cpl1[1:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3850 1670 0 0 {name=p295 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 3850 1730 0 0 {name=p296 sig_type=std_logic lab=bpl1}
 T {2 units} 3880 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 1700 0 0 {name=Cnh1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4000 1700 0 0 {name=Cnh1[1:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 1670 0 0 {name=p297 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 4000 1730 0 0 {name=p298 sig_type=std_logic lab=bnh1}
 T {2 units} 4030 1690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 4150 1700 0 0 {name=Cnl1 model=cap_cmim w=1.14e-6 l=1.14e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4150 1700 0 0 {name=Cnl1[1:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4150 1670 0 0 {name=p299 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 4150 1730 0 0 {name=p300 sig_type=std_logic lab=bnl1}
 T {2 units} 4180 1690 0 0 0.15 0.15 {}
