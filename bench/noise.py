@@ -19,6 +19,10 @@ ZERO_CELSIUS = 273.15
 VCM = 0.6
 VREF_SPAN = 0.47
 
+# Top-plate common mode at the first comparison in the slice's staircase, one
+# value for every corner until per-corner values are read from the staircase.
+TOP_CM = 0.50
+
 # 1/4 LSB of input, split between the sides
 DECISION_INPUT = 0.8e-3
 START_EDGE = 0.5e-9
@@ -172,8 +176,8 @@ def decision_deck():
         *CONTROLS,
         *DAC_CONTROLS,
         "* the top plates float during the decision and are biased through 10 Meg",
-        f"vinp srcp 0 {VCM + half:.6f}",
-        f"vinn srcn 0 {VCM - half:.6f}",
+        f"vinp srcp 0 {TOP_CM + half:.6f}",
+        f"vinn srcn 0 {TOP_CM - half:.6f}",
         "rbp srcp top_p 10meg",
         "rbn srcn top_n 10meg",
         f"xdac top_p top_n {DAC_PINS}",
@@ -193,7 +197,7 @@ def noise_deck(middle):
         "vdd vdd 0 {vdd}",
         "vstart start 0 {vdd}",
         *CONTROLS,
-        f"vcm cm 0 {VCM}",
+        f"vcm cm 0 {TOP_CM}",
         "vdiff drive 0 dc 0 ac 1",
         "einp inp cm drive 0 0.5",
         "einn inn cm drive 0 -0.5",
@@ -226,8 +230,8 @@ def capacitance_deck():
     return [
         "vdd vdd 0 {vdd}",
         *DAC_CONTROLS,
-        f"vtp top_p 0 dc {VCM} ac 1",
-        f"vtn top_n 0 dc {VCM} ac 1",
+        f"vtp top_p 0 dc {TOP_CM} ac 1",
+        f"vtn top_n 0 dc {TOP_CM} ac 1",
         f"xdac top_p top_n {DAC_PINS}",
         ".control",
         "set num_threads=1",

@@ -15,6 +15,10 @@ SPAN_MV = 20.0
 STEPS = 11
 WIDENING = 2.0
 
+# Top-plate common mode at the first comparison in the slice's staircase, one
+# value for every corner until per-corner values are read from the staircase.
+TOP_CM = 0.50
+
 # Each simulation is one comparison a channel: the top plates sit at their
 # levels through 10 kohm from the operating point on, start rises at 1 ns and
 # the first rise of outp or outn within 3 ns is the decision.
@@ -152,8 +156,8 @@ def channel_lines(channel, level_mv):
     level = level_mv / 1000
     trims = " ".join(f"trim_{channel}{bit}" for bit in range(4, -1, -1))
     return [
-        f"vtop_{channel}p top_{channel}p_source 0 dc {VCM + level / 2:.9f}",
-        f"vtop_{channel}n top_{channel}n_source 0 dc {VCM - level / 2:.9f}",
+        f"vtop_{channel}p top_{channel}p_source 0 dc {TOP_CM + level / 2:.9f}",
+        f"vtop_{channel}n top_{channel}n_source 0 dc {TOP_CM - level / 2:.9f}",
         f"rtop_{channel}p top_{channel}p_source top_{channel}p 10k",
         f"rtop_{channel}n top_{channel}n_source top_{channel}n 10k",
         f"xchannel_{channel} top_{channel}p top_{channel}n " + "0 " * 14

@@ -4,12 +4,14 @@
 import os
 import sys
 
-from measure.codes import read_codes
+from measure.codes import read_codes, record
 from measure.decisions import first_decision
-from measure.decks import ROOT, environment, expand, run_ngspice
+from measure.decks import ROOT, environment, expand, gear_runs, run_ngspice
 from measure.run import CODE_NODES
 from measure.search import trim_search
+from measure.sinefit import fit_sine
 from measure.spectrum import analyse
+from measure.staircase import NOMINAL_GAIN
 from measure.waves import WaveError, crossings
 
 PERIOD = 20e-9
@@ -18,6 +20,7 @@ SIGNAL_BIN = 61
 AMPLITUDE = 0.4
 FIRST_RECORD_SAMPLE = 120e-9
 RESET_RELEASE = 15e-9
+FREQUENCY = SIGNAL_BIN / RECORD / PERIOD
 
 
 DECISION_NODES = ["phi_a", "phi_b", "outp_a", "outn_a", "outp_b", "outn_b", "xdut.tm"]
@@ -78,6 +81,33 @@ def first_decisions(env, trims, step):
     return decisions
 
 
+def record_sources():
+    """Reset, normal mode and the coherent sine of the record."""
+    return control_sources(False) + [
+        f"vin_p in_p 0 sin(0.6 {AMPLITUDE / 2} {FREQUENCY:.6e})",
+        f"vin_n in_n 0 sin(0.6 {-AMPLITUDE / 2} {FREQUENCY:.6e})",
+    ]
+
+
+def record_figures(records):
+    """Spectrum of the 128-code record from 120 ns, and each channel's gain
+    and offset from a sine fit of its own codes in that record.
+
+    Gains are relative to the ideal transfer, offsets are from mid-scale.
+    """
+    chosen = record(records, FIRST_RECORD_SAMPLE, RECORD, PERIOD)
+    result = analyse([code for _, _, code in chosen], SIGNAL_BIN)
+    ideal = AMPLITUDE * NOMINAL_GAIN
+    for channel in ("a", "b"):
+        instants = [instant for instant, name, _ in chosen if name == channel]
+        codes = [code for _, name, code in chosen if name == channel]
+        fit = fit_sine(instants, codes, FREQUENCY)
+        result[f"gain_{channel}"] = fit["amplitude"] / ideal
+        result[f"offset_{channel}_lsb"] = fit["offset"] - 127.5
+    result["gain_mismatch_pct"] = 100 * (result["gain_a"] / result["gain_b"] - 1)
+    return chosen, result
+
+
 def main():
     env = environment()
     steps = iter(range(1, 6))
@@ -85,25 +115,21 @@ def main():
     print(f"trim_a = {trims[0]}")
     print(f"trim_b = {trims[1]}")
 
-    frequency = SIGNAL_BIN / RECORD / PERIOD
     stop = FIRST_RECORD_SAMPLE + RECORD * PERIOD + 50e-9
-    sources = control_sources(False) + [
-        f"vin_p in_p 0 sin(0.6 {AMPLITUDE / 2} {frequency:.6e})",
-        f"vin_n in_n 0 sin(0.6 {-AMPLITUDE / 2} {frequency:.6e})",
-    ]
     gear = os.environ.get("SIGNOFF_CORNER") in GEAR_CORNERS
-    waves = simulate(env, "record", sources, stop, {"trim_a": trims[0], "trim_b": trims[1]}, gear=gear)
-    records = read_codes(waves, env["vdd"], RESET_RELEASE)
-    codes = [code for instant, _, code in records if instant > FIRST_RECORD_SAMPLE - PERIOD / 2][:RECORD]
-    if len(codes) < RECORD:
-        raise WaveError(f"record holds {len(codes)} codes, {RECORD} needed")
-    result = analyse(codes, SIGNAL_BIN)
-    (env["folder"] / "codes.txt").write_text("\n".join(str(code) for code in codes) + "\n")
+    waves = simulate(env, "record", record_sources(), stop, {"trim_a": trims[0], "trim_b": trims[1]}, gear=gear)
+    chosen, result = record_figures(read_codes(waves, env["vdd"], RESET_RELEASE))
+    (env["folder"] / "codes.txt").write_text("\n".join(str(code) for _, _, code in chosen) + "\n")
+    print(f"gear_runs = {gear_runs()}")
     print(f"signal_dbfs = {result['signal_dbfs']:.3f}")
     print(f"half_rate_dbfs = {result['half_rate_dbfs']:.3f}")
     for order, level in enumerate(result["harmonic_dbfs"], 2):
         print(f"harmonic{order}_dbfs = {level:.3f}")
     print(f"spur_dbfs = {result['spur_dbfs']:.3f}")
+    for channel in ("a", "b"):
+        print(f"gain_{channel} = {result[f'gain_{channel}']:.4f}")
+        print(f"offset_{channel}_lsb = {result[f'offset_{channel}_lsb']:.3f}")
+    print(f"gain_mismatch_pct = {result['gain_mismatch_pct']:.3f}")
     print(f"sndr_db = {result['sndr_db']:.3f}")
 
 

@@ -8,11 +8,12 @@ from measure.staircase import fit_line
 from measure.waves import WaveError
 
 
-def main():
-    waves, vdd = load("testmode.txt")
+def code_errors(records):
+    """Each channel's code at zero input from the DC sweep, and the error of
+    every test-mode code after the first two of an entry against it."""
     samples, entries = schedule()
     found = {}
-    for instant, channel, code in read_codes(waves, vdd):
+    for instant, channel, code in records:
         index = round((instant - sample_instant(0)) / PERIOD)
         if 0 <= index < len(samples) and abs(instant - sample_instant(index)) < 1e-9:
             found[index] = (channel, code)
@@ -25,7 +26,6 @@ def main():
         if len(points) < 4:
             raise WaveError(f"channel {channel} has {len(points)} DC sweep codes")
         offset[channel], _ = fit_line(*zip(*points))
-        print(f"testmode: channel {channel} code at zero input {offset[channel]:.3f}")
 
     # every test-mode code after the first two of an entry
     errors = {"a": [], "b": []}
@@ -42,6 +42,14 @@ def main():
     for channel in ("a", "b"):
         if len(errors[channel]) != 64:
             raise WaveError(f"channel {channel} has {len(errors[channel])} test-mode codes, 64 expected")
+    return offset, errors
+
+
+def main():
+    waves, vdd = load("testmode.txt")
+    offset, errors = code_errors(read_codes(waves, vdd))
+    for channel in ("a", "b"):
+        print(f"testmode: channel {channel} code at zero input {offset[channel]:.3f}")
         print(f"testmode: channel {channel} codes off by {min(errors[channel]):+.2f} to {max(errors[channel]):+.2f}")
     print(f"code_error = {max(abs(e) for e in errors['a'] + errors['b']):.3f}")
 

@@ -74,3 +74,22 @@ def test_mid_level_bit_fails():
     waves["dout3"] = [VDD / 2] * len(waves["time"])
     with pytest.raises(WaveError, match="dout3"):
         read_codes(waves, VDD)
+
+
+def whole_record(count=10, first=0.0):
+    return [(first + k * PERIOD, "ab"[k % 2], k) for k in range(count)]
+
+
+def test_record_takes_consecutive_codes_from_its_first_sample():
+    from measure.codes import record
+    chosen = record(whole_record(), 3 * PERIOD, 4, PERIOD)
+    assert [code for _, _, code in chosen] == [3, 4, 5, 6]
+
+
+@pytest.mark.parametrize("missing, count, message", [(5, 6, "taken at"), (3, 6, "taken at"), (9, 7, "needed")])
+def test_record_with_a_gap_or_too_short_fails(missing, count, message):
+    from measure.codes import record
+    records = whole_record()
+    del records[missing]
+    with pytest.raises(WaveError, match=message):
+        record(records, 3 * PERIOD, count, PERIOD)

@@ -2,7 +2,8 @@ import os
 
 import pytest
 
-from measure.decks import run_ngspice
+from measure import decks
+from measure.decks import gear_runs, run_ngspice
 from measure.waves import WaveError
 
 # an ngspice stand-in: trap collapses after writing part of the table that the
@@ -42,3 +43,22 @@ def test_gear_that_collapses_too_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
     with pytest.raises(WaveError, match="sim01_gear"):
         run_ngspice(tmp_path, "sim01", "title\n.end\n", ["a"])
+
+
+def test_gear_runs_counted_with_retries(tmp_path, monkeypatch):
+    print("decks: a collapsed trap run and a gear deck make two gear runs")
+    binary = fake_ngspice(tmp_path, COLLAPSING)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    monkeypatch.setattr(decks, "RUNS", [])
+    run_ngspice(tmp_path, "sim01", "title\nv1 a 0 1\nwrdata sim01.txt a\n.end\n", ["a"])
+    run_ngspice(tmp_path, "sim02", "title\n.option method=gear\nv1 a 0 1\nwrdata sim02.txt a\n.end\n", ["a"])
+    assert decks.RUNS == [("sim01", False), ("sim01_gear", True), ("sim02", True)]
+    assert gear_runs() == 2
+
+
+def test_trap_runs_are_no_gear_runs(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, "#!/bin/sh\nprintf '0 1.0\\n1e-9 1.1\\n' > sim03.txt\n")
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    monkeypatch.setattr(decks, "RUNS", [])
+    run_ngspice(tmp_path, "sim03", "title\nv1 a 0 1\nwrdata sim03.txt a\n.end\n", ["a"])
+    assert gear_runs() == 0

@@ -1,5 +1,7 @@
 comparator decision time and kickback
+.param top_cm=0.5
 .csparam vddc={vdd}
+.csparam topc={top_cm}
 
 * supply and controls
 vdd vdd 0 {vdd}
@@ -13,9 +15,9 @@ vt1 trim1 0 0
 vt0 trim0 0 0
 
 * inputs float on the DAC top plates
-vcm cm 0 0.6
-vinp srcp 0 0.6004
-vinn srcn 0 0.5996
+vcm cm 0 {top_cm}
+vinp srcp 0 {top_cm+0.4m}
+vinn srcn 0 {top_cm-0.4m}
 rbp srcp inp 1g
 rbn srcn inn 1g
 ctp inp cm 0.55p
@@ -41,8 +43,10 @@ let wrong = vector(2)
 let run = 0
 while run lt 2
   if run eq 1
-    alter vinp dc = 0.5996
-    alter vinn dc = 0.6004
+    let side = topc - 0.4m
+    alter vinp dc = $&side
+    let side = topc + 0.4m
+    alter vinn dc = $&side
   end
   tran 2p 4.5n
   let tstart = 0

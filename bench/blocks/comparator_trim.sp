@@ -1,5 +1,7 @@
 comparator trim steps by threshold bisection
+.param top_cm=0.5
 .csparam vddc={vdd}
+.csparam topc={top_cm}
 
 * supply and controls
 vdd vdd 0 {vdd}
@@ -13,9 +15,9 @@ vt1 trim1 0 0
 vt0 trim0 0 0
 
 * inputs float on the DAC top plates
-vcm cm 0 0.6
-vinp srcp 0 0.6
-vinn srcn 0 0.6
+vcm cm 0 {top_cm}
+vinp srcp 0 {top_cm}
+vinn srcn 0 {top_cm}
 rbp srcp inp 1g
 rbn srcn inn 1g
 ctp inp cm 0.55p
@@ -60,9 +62,9 @@ while i lt count
   let high = 24m
   repeat 14
     let mid = (low + high)/2
-    let side = 0.6 + mid/2
+    let side = topc + mid/2
     alter vinp dc = $&side
-    let side = 0.6 - mid/2
+    let side = topc - mid/2
     alter vinn dc = $&side
     tran 2p 1.6n
     let peakp = -1

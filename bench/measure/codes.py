@@ -35,3 +35,19 @@ def read_codes(waves, vdd, start=0.0):
     if not records:
         raise WaveError("no rising clk edge with a readable code")
     return records
+
+
+def record(records, first, count, period, tolerance=1e-9):
+    """count consecutive records, the first sampled at first.
+
+    Fails unless every sample instant lies one period after the last, so
+    that a record shifted or broken by one sample cannot pass.
+    """
+    chosen = [entry for entry in records if entry[0] > first - period / 2][:count]
+    if len(chosen) < count:
+        raise WaveError(f"record holds {len(chosen)} codes, {count} needed")
+    for index, (instant, _, _) in enumerate(chosen):
+        if abs(instant - first - index * period) > tolerance:
+            raise WaveError(f"record sample {index} taken at {instant * 1e9:.2f} ns, "
+                            f"not {(first + index * period) * 1e9:.2f} ns")
+    return chosen

@@ -43,6 +43,14 @@ def expand(path):
 
 COLLAPSED = "Timestep too small"
 
+# every deck run here, as (name, True when integrated with gear)
+RUNS = []
+
+
+def gear_runs():
+    """How many of the decks run here were integrated with gear."""
+    return sum(gear for _, gear in RUNS)
+
 
 def run_ngspice(folder, name, text, names):
     """Write and run one deck, one thread, and read the wrdata table it
@@ -70,6 +78,7 @@ def run_ngspice(folder, name, text, names):
 def _run(folder, name, text, table):
     """Run NAME.sp, whose deck writes table, and return its log and result."""
     (folder / f"{name}.sp").write_text(text)
+    RUNS.append((name, bool(re.search(r"method\s*=\s*gear", text, re.IGNORECASE))))
     table.unlink(missing_ok=True)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

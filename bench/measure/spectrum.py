@@ -26,6 +26,8 @@ def analyse(codes, signal_bin, harmonics=5):
         raise ValueError("a record needs an even number of codes, 8 or more")
     if not 0 < signal_bin < count // 2:
         raise ValueError(f"signal bin {signal_bin} is not inside 1 to {count // 2 - 1}")
+    if math.gcd(signal_bin, count) != 1:
+        raise ValueError(f"signal bin {signal_bin} is not prime to the record of {count}")
     powers = [dft_power(codes, index) for index in range(count // 2 + 1)]
     signal = powers[signal_bin]
     if signal <= 0:

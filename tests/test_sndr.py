@@ -1,0 +1,74 @@
+import math
+import re
+
+import pytest
+
+import sndr
+from sndr import PERIOD, RECORD, SIGNAL_BIN, record_figures, record_sources
+from measure.staircase import NOMINAL_GAIN
+from measure.waves import WaveError
+
+
+def source_frequency():
+    frequencies = {float(match) for line in record_sources() for match in re.findall(r"sin\(\S+ \S+ (\S+)\)", line)}
+    assert len(frequencies) == 1
+    return frequencies.pop()
+
+
+def slice_records(gains=(1.0, 1.0), offsets=(0.0, 0.0), count=150, garbage_before=True):
+    """Codes of the record's own input through an ideal quantizer, channel a
+    first, from 0 ns; the codes before 120 ns are start-up codes of 0."""
+    frequency = source_frequency()
+    amplitude = 0.4 * NOMINAL_GAIN
+    found = []
+    for k in range(count):
+        t = k * PERIOD
+        side = k % 2
+        value = 128 + offsets[side] + gains[side] * amplitude * math.sin(2 * math.pi * frequency * t)
+        code = min(255, max(0, math.floor(value)))
+        found.append((t, "ab"[side], 0 if garbage_before and t < 119e-9 else code))
+    return found
+
+
+def test_record_input_is_coherent_near_nyquist():
+    frequency = source_frequency()
+    assert frequency * RECORD * PERIOD == pytest.approx(SIGNAL_BIN, abs=1e-4)
+    assert SIGNAL_BIN % 2 == 1 and math.gcd(SIGNAL_BIN, RECORD) == 1
+    assert 0.45 < frequency * PERIOD < 0.5
+
+
+def test_ideal_slice_gives_ideal_figures():
+    print("sndr: ideal 8-bit quantizer on the record's own input")
+    chosen, result = record_figures(slice_records())
+    assert len(chosen) == RECORD
+    assert chosen[0][0] == pytest.approx(120e-9, abs=1e-12)
+    assert chosen[-1][0] == pytest.approx(120e-9 + 127 * PERIOD, abs=1e-12)
+
+    # 0.8 Vpp of 0.829 Vpp, 8 bits
+    assert result["sndr_db"] == pytest.approx(6.02 * 8 + 1.76 + 20 * math.log10(0.8 / 0.829), abs=1.5)
+    assert result["gain_a"] == pytest.approx(1.0, abs=0.003)
+    assert result["gain_b"] == pytest.approx(1.0, abs=0.003)
+    assert abs(result["gain_mismatch_pct"]) < 0.3
+    assert result["offset_a_lsb"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("gains, offsets", [((1.01, 1.0), (1.5, -0.5)), ((1.0, 1.01), (-0.5, 1.5))])
+def test_channel_gain_and_offset_in_either_order(gains, offsets):
+    print(f"sndr: channel gains {gains}, offsets {offsets} codes")
+    _, result = record_figures(slice_records(gains, offsets))
+    assert result["gain_a"] == pytest.approx(gains[0], abs=0.003)
+    assert result["gain_b"] == pytest.approx(gains[1], abs=0.003)
+    assert result["gain_mismatch_pct"] == pytest.approx(100 * (gains[0] / gains[1] - 1), abs=0.3)
+    assert result["offset_a_lsb"] == pytest.approx(offsets[0], abs=0.1)
+    assert result["offset_b_lsb"] == pytest.approx(offsets[1], abs=0.1)
+
+
+def test_record_shifted_by_one_sample_is_caught():
+    found = slice_records()
+    with pytest.raises(WaveError, match="taken at"):
+        record_figures([entry for entry in found if abs(entry[0] - 120e-9) > 1e-12])
+
+
+def test_short_record_fails():
+    with pytest.raises(WaveError, match="128 needed"):
+        record_figures(slice_records(count=200)[:200 - 80])
