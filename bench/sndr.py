@@ -4,11 +4,12 @@
 import os
 import sys
 
-from measure.codes import read_codes, record
-from measure.decisions import first_decision
-from measure.decks import ROOT, environment, expand, gear_runs, run_ngspice
+from measure.codes import LATENCY, READ_DELAY, read_codes, record
+from measure.decisions import DECISION_WINDOW, first_decision
+from measure.decks import ROOT, RUNS, environment, expand, gear_runs
 from measure.run import CODE_NODES
-from measure.search import trim_search
+from measure.search import TRIM_MAX, TRIM_MIN, trim_search
+from measure.tester import Collapsed, Transient
 from measure.sinefit import fit_sine
 from measure.spectrum import analyse
 from measure.staircase import NOMINAL_GAIN
@@ -18,12 +19,21 @@ PERIOD = 20e-9
 RECORD = 128
 SIGNAL_BIN = 61
 AMPLITUDE = 0.4
-FIRST_RECORD_SAMPLE = 120e-9
 RESET_RELEASE = 15e-9
 FREQUENCY = SIGNAL_BIN / RECORD / PERIOD
 
+# Trim search and record in one transient, as a tester runs them: the first
+# trial is decided by 66 ns, each further trial takes one window of each
+# channel, and the record starts two samples after test mode is left.
+FIRST_TRIAL_END = 66e-9
+TRIAL = 2 * PERIOD
+TRIALS = 5
+LEAVE_TEST_MODE = FIRST_TRIAL_END + (TRIALS - 1) * TRIAL
+FIRST_RECORD_SAMPLE = 280e-9
+END = FIRST_RECORD_SAMPLE + (RECORD - 1) * PERIOD + LATENCY + READ_DELAY + 5e-9
+TRIM_BITS = 5
 
-DECISION_NODES = ["phi_a", "phi_b", "outp_a", "outn_a", "outp_b", "outn_b", "xdut.tm"]
+NODES = CODE_NODES + ["outp_a", "outn_a", "outp_b", "outn_b", "xdut.tm"]
 
 
 # Trap integration collapsed on the record at ff_cold, so that record starts
@@ -31,62 +41,89 @@ DECISION_NODES = ["phi_a", "phi_b", "outp_a", "outn_a", "outp_b", "outn_b", "xdu
 GEAR_CORNERS = ("ff_cold",)
 
 
-def deck(env, name, sources, stop, params, nodes, gear=False):
-    """A slice deck through signoff's header and netlist."""
+def deck(env, gear=False):
+    """The slice through signoff's header and netlist, in test mode from
+    the start, with the record's sine already on the input."""
     lines = [
-        f"taisamp {name}",
+        "taisamp sndr",
         *([".option method=gear"] if gear else []),
         f".include {env['header']}",
         f".include {env['netlist']}",
         expand(ROOT / "bench/common/slice.inc"),
-        *sources,
-        *(f".param {key}={value}" for key, value in params.items()),
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(nodes),
-        f"tran 0.1n {stop:.4e} 0 0.5n",
-        "rusage time",
-        f"wrdata {name}.txt " + " ".join(nodes),
-        ".endc",
+        f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 0.1e-9:.3e} {{vdd}})",
+        "vtm tm_src 0 dc {vdd}",
+        f"vin_p in_p 0 sin(0.6 {AMPLITUDE / 2} {FREQUENCY:.6e})",
+        f"vin_n in_n 0 sin(0.6 {-AMPLITUDE / 2} {FREQUENCY:.6e})",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(env, name, sources, stop, params, nodes=CODE_NODES, gear=False):
-    """Run one deck and return its waves."""
-    print(f"sndr: running {name} ({stop * 1e9:.0f} ns{', gear' if gear else ''})", flush=True)
-    text = deck(env, name, sources, stop, params, nodes, gear)
-    return run_ngspice(env["folder"], name, text, [node.split(".")[-1] for node in nodes])
+def trim_levels(code, vdd):
+    """Levels of a trim code's five pins, two's complement, MSB first."""
+    if not TRIM_MIN <= code <= TRIM_MAX:
+        raise ValueError(f"trim code {code} lies outside {TRIM_MIN} to {TRIM_MAX}")
+    word = code % 2 ** TRIM_BITS
+    return [vdd * ((word >> bit) & 1) for bit in range(TRIM_BITS - 1, -1, -1)]
 
 
-def control_sources(test_mode):
-    level = "{vdd}" if test_mode else "0"
-    return [
-        f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 0.1e-9:.3e} {{vdd}})",
-        f"vtm tm_src 0 dc {level}",
-    ]
+def set_trims(run, trims, vdd):
+    """Drive both channels' trim pins."""
+    for channel, code in zip(("a", "b"), trims):
+        for bit, level in zip(range(TRIM_BITS - 1, -1, -1), trim_levels(code, vdd)):
+            run.alter(f"vtrim_{channel}{bit}", level)
 
 
-def first_decisions(env, trims, step):
-    """First decision of each channel in test mode, taken in the first
-    window that the re-timed test mode covers whole."""
-    sources = control_sources(True) + ["vin_p in_p 0 dc 0.6", "vin_n in_n 0 dc 0.6"]
-    waves = simulate(env, f"trim{step}", sources, 66e-9, {"trim_a": trims[0], "trim_b": trims[1]}, DECISION_NODES)
-    entered = [t for t in crossings(waves["time"], waves["tm"], env["vdd"] / 2) if t > RESET_RELEASE]
-    if not entered:
-        raise WaveError("the re-timed test mode never rose")
-    decisions = [first_decision(waves, env["vdd"], channel, entered[0] + PERIOD / 2)[0] for channel in ("a", "b")]
-    print(f"sndr: trims a {trims[0]:+d} b {trims[1]:+d} give first decisions {decisions}", flush=True)
+def decisions_after(waves, vdd, after, pause):
+    """Each channel's first decision in its first window after after,
+    which must end before the pause."""
+    decisions = []
+    for channel in ("a", "b"):
+        decided, fall = first_decision(waves, vdd, channel, after)
+        if fall + DECISION_WINDOW > pause:
+            raise WaveError(f"channel {channel}'s trial window at {fall * 1e9:.1f} ns runs past the pause at {pause * 1e9:.1f} ns")
+        decisions.append(decided)
     return decisions
 
 
-def record_sources():
-    """Reset, normal mode and the coherent sine of the record."""
-    return control_sources(False) + [
-        f"vin_p in_p 0 sin(0.6 {AMPLITUDE / 2} {FREQUENCY:.6e})",
-        f"vin_n in_n 0 sin(0.6 {-AMPLITUDE / 2} {FREQUENCY:.6e})",
-    ]
+def search_and_record(env, gear):
+    """Trim search in test mode, then the record, in one transient."""
+    vdd = env["vdd"]
+    name = "record_gear" if gear else "record"
+    print(f"sndr: running {name} ({END * 1e9:.0f} ns{', gear' if gear else ''})", flush=True)
+    run = Transient(env["folder"], name, deck(env, gear), END, NODES)
+    RUNS.append((name, gear))
+    pause = [0.0]
+
+    def trial(trims):
+        set_trims(run, trims, vdd)
+        start = pause[0]
+        pause[0] = FIRST_TRIAL_END if not start else start + TRIAL
+        run.run_to(pause[0])
+        waves = run.waves(NODES, f"{name}_trial.txt")
+        if not start:
+            entered = [t for t in crossings(waves["time"], waves["tm"], vdd / 2) if t > RESET_RELEASE]
+            if not entered:
+                raise WaveError("the re-timed test mode never rose")
+            start = entered[0] + PERIOD / 2
+        decisions = decisions_after(waves, vdd, start, pause[0])
+        print(f"sndr: trims a {trims[0]:+d} b {trims[1]:+d} give first decisions {decisions} "
+              f"by {pause[0] * 1e9:.0f} ns", flush=True)
+        return decisions
+
+    try:
+        trims = trim_search(trial, channels=2)
+        if pause[0] != LEAVE_TEST_MODE:
+            raise WaveError(f"the search ended at {pause[0] * 1e9:.0f} ns, not {LEAVE_TEST_MODE * 1e9:.0f} ns")
+        set_trims(run, trims, vdd)
+        run.alter("vtm", 0.0)
+        run.run_to()
+        waves = run.waves(NODES, f"{name}.txt")
+    except Exception:
+        run.kill()
+        raise
+    run.close()
+    return trims, waves
 
 
 def record_figures(records):
@@ -110,14 +147,16 @@ def record_figures(records):
 
 def main():
     env = environment()
-    steps = iter(range(1, 6))
-    trims = trim_search(lambda codes: first_decisions(env, codes, next(steps)), channels=2)
+    gear = os.environ.get("SIGNOFF_CORNER") in GEAR_CORNERS
+    try:
+        trims, waves = search_and_record(env, gear)
+    except Collapsed as collapsed:
+        if gear:
+            raise
+        print(f"sndr: {collapsed}; running again with gear", flush=True)
+        trims, waves = search_and_record(env, True)
     print(f"trim_a = {trims[0]}")
     print(f"trim_b = {trims[1]}")
-
-    stop = FIRST_RECORD_SAMPLE + RECORD * PERIOD + 50e-9
-    gear = os.environ.get("SIGNOFF_CORNER") in GEAR_CORNERS
-    waves = simulate(env, "record", record_sources(), stop, {"trim_a": trims[0], "trim_b": trims[1]}, gear=gear)
     chosen, result = record_figures(read_codes(waves, env["vdd"], RESET_RELEASE))
     (env["folder"] / "codes.txt").write_text("\n".join(str(code) for _, _, code in chosen) + "\n")
     print(f"gear_runs = {gear_runs()}")

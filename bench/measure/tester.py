@@ -83,6 +83,12 @@ class Transient:
         self.command(f"wrdata {table} " + " ".join(nodes))
         return read_wrdata(self.folder / table, [node.split(".")[-1] for node in nodes])
 
+    def kill(self):
+        """End ngspice after a failure."""
+        self.process.kill()
+        self.process.wait()
+        self.log.close()
+
     def close(self):
         """Print the CPU time and end ngspice."""
         self.command("rusage time")
