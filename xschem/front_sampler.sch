@@ -38,26 +38,26 @@ C {lab_pin.sym} 980 0 0 1 {name=p22 lab=vdd}
 T {turn-on phase} 1030 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MN3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=p23 lab=clk_reset}
-C {lab_pin.sym} 1260 0 0 0 {name=p24 lab=fclk}
+C {lab_pin.sym} 1260 0 0 0 {name=p24 lab=clk_late}
 C {lab_pin.sym} 1300 30 0 1 {name=p25 lab=vss}
 C {lab_pin.sym} 1300 0 0 1 {name=p26 lab=vss}
 T {slow fall: plate held at turn-on} 1350 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=p27 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=p28 lab=fclk}
+C {lab_pin.sym} 1580 0 0 0 {name=p28 lab=clk_late}
 C {lab_pin.sym} 1620 30 0 1 {name=p29 lab=clk_reset}
 C {lab_pin.sym} 1620 0 0 1 {name=p30 lab=vdd}
-T {fast rise: plate drops with gate} 1670 -60 0 0 0.15 0.15 {}
+T {fast rise once gate is off} 1670 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MSp l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=p31 lab=inp}
 C {lab_pin.sym} -20 240 0 0 {name=p32 lab=gate_p}
 C {lab_pin.sym} 20 270 0 1 {name=p33 lab=mid_p}
 C {lab_pin.sym} 20 240 0 1 {name=p34 lab=well_p}
 T {Ron 50 ohm at ss_cold} 70 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=CBp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=CBp model=cap_cmim w=18.4u l=18.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 210 0 1 {name=p35 lab=boost_top_p}
 C {lab_pin.sym} 320 270 0 1 {name=p36 lab=boost_bottom_p}
-T {0.5 pF boost} 390 180 0 0 0.15 0.15 {}
+T {0.52 pF boost: Ron with late plate reset} 390 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 240 0 0 {name=MCp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 210 0 1 {name=p37 lab=boost_top_p}
 C {lab_pin.sym} 620 240 0 0 {name=p38 lab=gate_p}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1620 210 0 1 {name=p49 lab=boost_bottom_p}
 C {lab_pin.sym} 1580 240 0 0 {name=p50 lab=clk_reset}
 C {lab_pin.sym} 1620 270 0 1 {name=p51 lab=vss}
 C {lab_pin.sym} 1620 240 0 1 {name=p52 lab=vss}
-T {weak, late: no input glitch} 1670 180 0 0 0.15 0.15 {}
+T {plate reset after gate is off} 1670 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MAp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=p53 lab=pgate_p}
 C {lab_pin.sym} -20 480 0 0 {name=p54 lab=gate_p}
@@ -123,17 +123,17 @@ C {lab_pin.sym} 20 690 0 1 {name=p77 lab=well_p}
 C {lab_pin.sym} -20 720 0 0 {name=p78 lab=clk_reset}
 C {lab_pin.sym} 20 750 0 1 {name=p79 lab=vss}
 C {lab_pin.sym} 20 720 0 1 {name=p80 lab=vss}
-T {well to vss when off} 70 660 0 0 0.15 0.15 {}
+T {well to vss after gate is off} 70 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 720 0 0 {name=MSn l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 690 0 1 {name=p81 lab=inn}
 C {lab_pin.sym} 300 720 0 0 {name=p82 lab=gate_n}
 C {lab_pin.sym} 340 750 0 1 {name=p83 lab=mid_n}
 C {lab_pin.sym} 340 720 0 1 {name=p84 lab=well_n}
 T {Ron 50 ohm at ss_cold} 390 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 720 0 0 {name=CBn model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 720 0 0 {name=CBn model=cap_cmim w=18.4u l=18.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 690 0 1 {name=p85 lab=boost_top_n}
 C {lab_pin.sym} 640 750 0 1 {name=p86 lab=boost_bottom_n}
-T {0.5 pF boost} 710 660 0 0 0.15 0.15 {}
+T {0.52 pF boost: Ron with late plate reset} 710 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=MCn l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 690 0 1 {name=p87 lab=boost_top_n}
 C {lab_pin.sym} 940 720 0 0 {name=p88 lab=gate_n}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 20 930 0 1 {name=p99 lab=boost_bottom_n}
 C {lab_pin.sym} -20 960 0 0 {name=p100 lab=clk_reset}
 C {lab_pin.sym} 20 990 0 1 {name=p101 lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=p102 lab=vss}
-T {weak, late: no input glitch} 70 900 0 0 0.15 0.15 {}
+T {plate reset after gate is off} 70 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 960 0 0 {name=MAn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 930 0 1 {name=p103 lab=pgate_n}
 C {lab_pin.sym} 300 960 0 0 {name=p104 lab=gate_n}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 340 1170 0 1 {name=p127 lab=well_n}
 C {lab_pin.sym} 300 1200 0 0 {name=p128 lab=clk_reset}
 C {lab_pin.sym} 340 1230 0 1 {name=p129 lab=vss}
 C {lab_pin.sym} 340 1200 0 1 {name=p130 lab=vss}
-T {well to vss when off} 390 1140 0 0 0.15 0.15 {}
+T {well to vss after gate is off} 390 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 640 1200 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 640 1170 0 1 {name=p131 lab=mid_p}
 C {lab_pin.sym} 640 1230 0 1 {name=p132 lab=vss}
@@ -212,3 +212,29 @@ C {sg13g2_pr/cap_cpara.sym} 1280 1200 0 0 {name=CW3 model=cparasitic C=10f spice
 C {lab_pin.sym} 1280 1170 0 1 {name=p135 lab=clk_bar}
 C {lab_pin.sym} 1280 1230 0 1 {name=p136 lab=vss}
 T {wire load} 1350 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 1 {name=p137 lab=clk_late_bar}
+C {lab_pin.sym} -20 1440 0 0 {name=p138 lab=clk_buf}
+C {lab_pin.sym} 20 1470 0 1 {name=p139 lab=vss}
+C {lab_pin.sym} 20 1440 0 1 {name=p140 lab=vss}
+T {reset delay} 70 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1440 0 0 {name=MP4 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1410 0 1 {name=p141 lab=vdd}
+C {lab_pin.sym} 300 1440 0 0 {name=p142 lab=clk_buf}
+C {lab_pin.sym} 340 1470 0 1 {name=p143 lab=clk_late_bar}
+C {lab_pin.sym} 340 1440 0 1 {name=p144 lab=vdd}
+T {slow rise: reset waits for gate} 390 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1440 0 0 {name=MN5 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1410 0 1 {name=p145 lab=clk_late}
+C {lab_pin.sym} 620 1440 0 0 {name=p146 lab=clk_late_bar}
+C {lab_pin.sym} 660 1470 0 1 {name=p147 lab=vss}
+C {lab_pin.sym} 660 1440 0 1 {name=p148 lab=vss}
+T {slow fall: reset waits for gate} 710 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1440 0 0 {name=MP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1410 0 1 {name=p149 lab=vdd}
+C {lab_pin.sym} 940 1440 0 0 {name=p150 lab=clk_late_bar}
+C {lab_pin.sym} 980 1470 0 1 {name=p151 lab=clk_late}
+C {lab_pin.sym} 980 1440 0 1 {name=p152 lab=vdd}
+T {reset delay} 1030 1380 0 0 0.15 0.15 {}
+T {The bootstrap bottom plate and the switched well reset about 0.1 ns after the gate has fallen below the input,} 0 1540 0 0 0.15 0.15 {}
+T {so that the input source does not supply the reset charge while the switch still samples.} 0 1560 0 0 0.15 0.15 {}

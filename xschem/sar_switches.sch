@@ -41,26 +41,26 @@ C {lab_pin.sym} 980 0 0 1 {name=p25 lab=vdd}
 T {turn-on phase} 1030 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MN3a l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=p26 lab=phi_a_reset}
-C {lab_pin.sym} 1260 0 0 0 {name=p27 lab=phi_a}
+C {lab_pin.sym} 1260 0 0 0 {name=p27 lab=phi_a_late}
 C {lab_pin.sym} 1300 30 0 1 {name=p28 lab=vss}
 C {lab_pin.sym} 1300 0 0 1 {name=p29 lab=vss}
 T {slow fall: plate held at turn-on} 1350 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP3a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=p30 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=p31 lab=phi_a}
+C {lab_pin.sym} 1580 0 0 0 {name=p31 lab=phi_a_late}
 C {lab_pin.sym} 1620 30 0 1 {name=p32 lab=phi_a_reset}
 C {lab_pin.sym} 1620 0 0 1 {name=p33 lab=vdd}
-T {fast rise: plate drops with gate} 1670 -60 0 0 0.15 0.15 {}
+T {fast rise once gate is off} 1670 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MSap l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=p34 lab=mid_p}
 C {lab_pin.sym} -20 240 0 0 {name=p35 lab=gate_ap}
 C {lab_pin.sym} 20 270 0 1 {name=p36 lab=top_ap}
 C {lab_pin.sym} 20 240 0 1 {name=p37 lab=well_ap}
 T {Ron 67 ohm at ss_cold} 70 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=CBap model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=CBap model=cap_cmim w=16.2u l=16.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 210 0 1 {name=p38 lab=boost_top_ap}
 C {lab_pin.sym} 320 270 0 1 {name=p39 lab=boost_bottom_ap}
-T {0.4 pF boost} 390 180 0 0 0.15 0.15 {}
+T {0.41 pF boost: Ron with late plate reset} 390 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 240 0 0 {name=MCap l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 210 0 1 {name=p40 lab=boost_top_ap}
 C {lab_pin.sym} 620 240 0 0 {name=p41 lab=gate_ap}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1620 210 0 1 {name=p52 lab=boost_bottom_ap}
 C {lab_pin.sym} 1580 240 0 0 {name=p53 lab=phi_a_reset}
 C {lab_pin.sym} 1620 270 0 1 {name=p54 lab=vss}
 C {lab_pin.sym} 1620 240 0 1 {name=p55 lab=vss}
-T {weak, late: no input glitch} 1670 180 0 0 0.15 0.15 {}
+T {plate reset after gate is off} 1670 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MAap l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=p56 lab=pgate_ap}
 C {lab_pin.sym} -20 480 0 0 {name=p57 lab=gate_ap}
@@ -126,17 +126,17 @@ C {lab_pin.sym} 20 690 0 1 {name=p80 lab=well_ap}
 C {lab_pin.sym} -20 720 0 0 {name=p81 lab=phi_a_reset}
 C {lab_pin.sym} 20 750 0 1 {name=p82 lab=vss}
 C {lab_pin.sym} 20 720 0 1 {name=p83 lab=vss}
-T {well to vss when off} 70 660 0 0 0.15 0.15 {}
+T {well to vss after gate is off} 70 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 720 0 0 {name=MSan l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 690 0 1 {name=p84 lab=mid_n}
 C {lab_pin.sym} 300 720 0 0 {name=p85 lab=gate_an}
 C {lab_pin.sym} 340 750 0 1 {name=p86 lab=top_an}
 C {lab_pin.sym} 340 720 0 1 {name=p87 lab=well_an}
 T {Ron 67 ohm at ss_cold} 390 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 720 0 0 {name=CBan model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 720 0 0 {name=CBan model=cap_cmim w=16.2u l=16.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 690 0 1 {name=p88 lab=boost_top_an}
 C {lab_pin.sym} 640 750 0 1 {name=p89 lab=boost_bottom_an}
-T {0.4 pF boost} 710 660 0 0 0.15 0.15 {}
+T {0.41 pF boost: Ron with late plate reset} 710 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=MCan l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 690 0 1 {name=p90 lab=boost_top_an}
 C {lab_pin.sym} 940 720 0 0 {name=p91 lab=gate_an}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 20 930 0 1 {name=p102 lab=boost_bottom_an}
 C {lab_pin.sym} -20 960 0 0 {name=p103 lab=phi_a_reset}
 C {lab_pin.sym} 20 990 0 1 {name=p104 lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=p105 lab=vss}
-T {weak, late: no input glitch} 70 900 0 0 0.15 0.15 {}
+T {plate reset after gate is off} 70 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 960 0 0 {name=MAan l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 930 0 1 {name=p106 lab=pgate_an}
 C {lab_pin.sym} 300 960 0 0 {name=p107 lab=gate_an}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 340 1170 0 1 {name=p130 lab=well_an}
 C {lab_pin.sym} 300 1200 0 0 {name=p131 lab=phi_a_reset}
 C {lab_pin.sym} 340 1230 0 1 {name=p132 lab=vss}
 C {lab_pin.sym} 340 1200 0 1 {name=p133 lab=vss}
-T {well to vss when off} 390 1140 0 0 0.15 0.15 {}
+T {well to vss after gate is off} 390 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1200 0 0 {name=MN1b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1170 0 1 {name=p134 lab=phi_b_bar}
 C {lab_pin.sym} 620 1200 0 0 {name=p135 lab=phi_b}
@@ -229,26 +229,26 @@ C {lab_pin.sym} 1620 1200 0 1 {name=p149 lab=vdd}
 T {turn-on phase} 1670 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MN3b l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=p150 lab=phi_b_reset}
-C {lab_pin.sym} -20 1440 0 0 {name=p151 lab=phi_b}
+C {lab_pin.sym} -20 1440 0 0 {name=p151 lab=phi_b_late}
 C {lab_pin.sym} 20 1470 0 1 {name=p152 lab=vss}
 C {lab_pin.sym} 20 1440 0 1 {name=p153 lab=vss}
 T {slow fall: plate held at turn-on} 70 1380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1440 0 0 {name=MP3b l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1410 0 1 {name=p154 lab=vdd}
-C {lab_pin.sym} 300 1440 0 0 {name=p155 lab=phi_b}
+C {lab_pin.sym} 300 1440 0 0 {name=p155 lab=phi_b_late}
 C {lab_pin.sym} 340 1470 0 1 {name=p156 lab=phi_b_reset}
 C {lab_pin.sym} 340 1440 0 1 {name=p157 lab=vdd}
-T {fast rise: plate drops with gate} 390 1380 0 0 0.15 0.15 {}
+T {fast rise once gate is off} 390 1380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1440 0 0 {name=MSbp l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1410 0 1 {name=p158 lab=mid_p}
 C {lab_pin.sym} 620 1440 0 0 {name=p159 lab=gate_bp}
 C {lab_pin.sym} 660 1470 0 1 {name=p160 lab=top_bp}
 C {lab_pin.sym} 660 1440 0 1 {name=p161 lab=well_bp}
 T {Ron 67 ohm at ss_cold} 710 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 1440 0 0 {name=CBbp model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 1440 0 0 {name=CBbp model=cap_cmim w=16.2u l=16.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 1410 0 1 {name=p162 lab=boost_top_bp}
 C {lab_pin.sym} 960 1470 0 1 {name=p163 lab=boost_bottom_bp}
-T {0.4 pF boost} 1030 1380 0 0 0.15 0.15 {}
+T {0.41 pF boost: Ron with late plate reset} 1030 1380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1440 0 0 {name=MCbp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1410 0 1 {name=p164 lab=boost_top_bp}
 C {lab_pin.sym} 1260 1440 0 0 {name=p165 lab=gate_bp}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 340 1650 0 1 {name=p176 lab=boost_bottom_bp}
 C {lab_pin.sym} 300 1680 0 0 {name=p177 lab=phi_b_reset}
 C {lab_pin.sym} 340 1710 0 1 {name=p178 lab=vss}
 C {lab_pin.sym} 340 1680 0 1 {name=p179 lab=vss}
-T {weak, late: no input glitch} 390 1620 0 0 0.15 0.15 {}
+T {plate reset after gate is off} 390 1620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1680 0 0 {name=MAbp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1650 0 1 {name=p180 lab=pgate_bp}
 C {lab_pin.sym} 620 1680 0 0 {name=p181 lab=gate_bp}
@@ -314,17 +314,17 @@ C {lab_pin.sym} 660 1890 0 1 {name=p204 lab=well_bp}
 C {lab_pin.sym} 620 1920 0 0 {name=p205 lab=phi_b_reset}
 C {lab_pin.sym} 660 1950 0 1 {name=p206 lab=vss}
 C {lab_pin.sym} 660 1920 0 1 {name=p207 lab=vss}
-T {well to vss when off} 710 1860 0 0 0.15 0.15 {}
+T {well to vss after gate is off} 710 1860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1920 0 0 {name=MSbn l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1890 0 1 {name=p208 lab=mid_n}
 C {lab_pin.sym} 940 1920 0 0 {name=p209 lab=gate_bn}
 C {lab_pin.sym} 980 1950 0 1 {name=p210 lab=top_bn}
 C {lab_pin.sym} 980 1920 0 1 {name=p211 lab=well_bn}
 T {Ron 67 ohm at ss_cold} 1030 1860 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 1920 0 0 {name=CBbn model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 1920 0 0 {name=CBbn model=cap_cmim w=16.2u l=16.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1890 0 1 {name=p212 lab=boost_top_bn}
 C {lab_pin.sym} 1280 1950 0 1 {name=p213 lab=boost_bottom_bn}
-T {0.4 pF boost} 1350 1860 0 0 0.15 0.15 {}
+T {0.41 pF boost: Ron with late plate reset} 1350 1860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1920 0 0 {name=MCbn l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1890 0 1 {name=p214 lab=boost_top_bn}
 C {lab_pin.sym} 1580 1920 0 0 {name=p215 lab=gate_bn}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 660 2130 0 1 {name=p226 lab=boost_bottom_bn}
 C {lab_pin.sym} 620 2160 0 0 {name=p227 lab=phi_b_reset}
 C {lab_pin.sym} 660 2190 0 1 {name=p228 lab=vss}
 C {lab_pin.sym} 660 2160 0 1 {name=p229 lab=vss}
-T {weak, late: no input glitch} 710 2100 0 0 0.15 0.15 {}
+T {plate reset after gate is off} 710 2100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 2160 0 0 {name=MAbn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 2130 0 1 {name=p230 lab=pgate_bn}
 C {lab_pin.sym} 940 2160 0 0 {name=p231 lab=gate_bn}
@@ -390,7 +390,7 @@ C {lab_pin.sym} 980 2370 0 1 {name=p254 lab=well_bn}
 C {lab_pin.sym} 940 2400 0 0 {name=p255 lab=phi_b_reset}
 C {lab_pin.sym} 980 2430 0 1 {name=p256 lab=vss}
 C {lab_pin.sym} 980 2400 0 1 {name=p257 lab=vss}
-T {well to vss when off} 1030 2340 0 0 0.15 0.15 {}
+T {well to vss after gate is off} 1030 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1280 2400 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1280 2370 0 1 {name=p258 lab=phi_a}
 C {lab_pin.sym} 1280 2430 0 1 {name=p259 lab=vss}
@@ -399,3 +399,53 @@ C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=CW2 model=cparasitic C=20f spice
 C {lab_pin.sym} 1600 2370 0 1 {name=p260 lab=phi_b}
 C {lab_pin.sym} 1600 2430 0 1 {name=p261 lab=vss}
 T {wire load} 1670 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MN4a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2610 0 1 {name=p262 lab=phi_a_late_bar}
+C {lab_pin.sym} -20 2640 0 0 {name=p263 lab=phi_a_buf}
+C {lab_pin.sym} 20 2670 0 1 {name=p264 lab=vss}
+C {lab_pin.sym} 20 2640 0 1 {name=p265 lab=vss}
+T {reset delay} 70 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2640 0 0 {name=MP4a l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 2610 0 1 {name=p266 lab=vdd}
+C {lab_pin.sym} 300 2640 0 0 {name=p267 lab=phi_a_buf}
+C {lab_pin.sym} 340 2670 0 1 {name=p268 lab=phi_a_late_bar}
+C {lab_pin.sym} 340 2640 0 1 {name=p269 lab=vdd}
+T {slow rise: reset waits for gate} 390 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2640 0 0 {name=MN5a l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2610 0 1 {name=p270 lab=phi_a_late}
+C {lab_pin.sym} 620 2640 0 0 {name=p271 lab=phi_a_late_bar}
+C {lab_pin.sym} 660 2670 0 1 {name=p272 lab=vss}
+C {lab_pin.sym} 660 2640 0 1 {name=p273 lab=vss}
+T {slow fall: reset waits for gate} 710 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2640 0 0 {name=MP5a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2610 0 1 {name=p274 lab=vdd}
+C {lab_pin.sym} 940 2640 0 0 {name=p275 lab=phi_a_late_bar}
+C {lab_pin.sym} 980 2670 0 1 {name=p276 lab=phi_a_late}
+C {lab_pin.sym} 980 2640 0 1 {name=p277 lab=vdd}
+T {reset delay} 1030 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2640 0 0 {name=MN4b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 2610 0 1 {name=p278 lab=phi_b_late_bar}
+C {lab_pin.sym} 1260 2640 0 0 {name=p279 lab=phi_b_buf}
+C {lab_pin.sym} 1300 2670 0 1 {name=p280 lab=vss}
+C {lab_pin.sym} 1300 2640 0 1 {name=p281 lab=vss}
+T {reset delay} 1350 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2640 0 0 {name=MP4b l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2610 0 1 {name=p282 lab=vdd}
+C {lab_pin.sym} 1580 2640 0 0 {name=p283 lab=phi_b_buf}
+C {lab_pin.sym} 1620 2670 0 1 {name=p284 lab=phi_b_late_bar}
+C {lab_pin.sym} 1620 2640 0 1 {name=p285 lab=vdd}
+T {slow rise: reset waits for gate} 1670 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MN5b l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2850 0 1 {name=p286 lab=phi_b_late}
+C {lab_pin.sym} -20 2880 0 0 {name=p287 lab=phi_b_late_bar}
+C {lab_pin.sym} 20 2910 0 1 {name=p288 lab=vss}
+C {lab_pin.sym} 20 2880 0 1 {name=p289 lab=vss}
+T {slow fall: reset waits for gate} 70 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2880 0 0 {name=MP5b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 2850 0 1 {name=p290 lab=vdd}
+C {lab_pin.sym} 300 2880 0 0 {name=p291 lab=phi_b_late_bar}
+C {lab_pin.sym} 340 2910 0 1 {name=p292 lab=phi_b_late}
+C {lab_pin.sym} 340 2880 0 1 {name=p293 lab=vdd}
+T {reset delay} 390 2820 0 0 0.15 0.15 {}
+T {The bootstrap bottom plate and the switched well reset about 0.1 ns after the gate has fallen below the input,} 640 2820 0 0 0.15 0.15 {}
+T {so that the turn-off draws no charge from the floating middle node while the main switch conducts.} 640 2840 0 0 0.15 0.15 {}

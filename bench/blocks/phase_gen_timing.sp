@@ -27,6 +27,21 @@ echo "running 175 ns"
 tran 5p 175n
 let h = $&vddc / 2
 
+* both phases held low in reset, so both bootstrap capacitors charge
+meas tran pa_rst max v(phi_a) from=1n to=14.9n
+meas tran pb_rst max v(phi_b) from=1n to=14.9n
+echo "phi_a_max_in_reset = $&pa_rst"
+echo "phi_b_max_in_reset = $&pb_rst"
+
+* first windows after reset is released
+meas tran trel when v(rst_n)=$&h rise=1
+meas tran tfirst_b when v(phi_b)=$&h rise=1 td=$&trel
+meas tran tfirst_a when v(phi_a)=$&h rise=1 td=$&trel
+let fb = (tfirst_b - trel) * 1e9
+let fa = (tfirst_a - trel) * 1e9
+echo "first_phi_b_after_release = $&fb"
+echo "first_phi_a_after_release = $&fa"
+
 * delays of phase_a after a clock falling edge, in normal mode
 meas tran tpf_a when v(phi_a)=$&h fall=1 td=69n
 let tw = tpf_a - 5n
