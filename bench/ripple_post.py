@@ -5,6 +5,9 @@ from measure.codes import read_codes, record
 from measure.run import load, main_guard
 from measure.spectrum import analyse
 
+# both phases are low until reset is released, and no code leaves then
+RESET_RELEASE = 15e-9
+
 PERIOD = 20e-9
 RECORD = 64
 SIGNAL_BIN = 31
@@ -20,7 +23,7 @@ def figures(records):
 
 def main():
     waves, vdd = load("ripple.txt")
-    result = figures(read_codes(waves, vdd))
+    result = figures(read_codes(waves, vdd, RESET_RELEASE))
     print(f"ripple: largest spur in bin {result['spur_bin']} (ripple lands in bin {RIPPLE_BIN})")
     print(f"sndr_db = {result['sndr_db']:.3f}")
     print(f"spur_dbfs = {result['spur_dbfs']:.3f}")

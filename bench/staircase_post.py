@@ -10,6 +10,9 @@ from measure.staircase import FAILED_ERROR_LSB, NOMINAL_GAIN, match_levels, tran
 from measure.timing import conversion_starts, conversion_times, settling_points
 from measure.waves import WaveError, value_at
 
+# both phases are low until reset is released, and no code leaves then
+RESET_RELEASE = 15e-9
+
 EXTRA = ["stop_a", "stop_b", "top_ap", "top_an", "top_bp", "top_bn", "clock_a", "clock_b"]
 
 
@@ -18,7 +21,7 @@ def main():
 
     # match each code to its level by sample instant
     instants = sample_instants()
-    found = match_levels(read_codes(waves, vdd), instants, PERIOD)
+    found = match_levels(read_codes(waves, vdd, RESET_RELEASE), instants, PERIOD)
     channels = {channel for channel, _ in found.values()}
     if channels != {"a", "b"}:
         raise WaveError(f"codes came from channels {sorted(channels)} only")

@@ -11,6 +11,7 @@ from measure.waves import WaveError
 
 DECK = Path(__file__).resolve().parent / "startup.sp"
 RESET_RELEASE = 150e-9
+PERIOD = 20e-9
 SETTLED = 6
 RIGHT = 2
 CHANNEL_AGREEMENT = 3
@@ -97,7 +98,8 @@ def figures(records, level, release=RESET_RELEASE):
 def main():
     level = input_level()
     waves, vdd = load("startup.txt")
-    result = figures(read_codes(waves, vdd, RESET_RELEASE), level)
+    # the release falls on a clk edge, at which both phases are still low
+    result = figures(read_codes(waves, vdd, RESET_RELEASE + PERIOD / 2), level)
     print(f"startup: input {level * 1e3:.0f} mV, nominal code {nominal_code(level):.1f}, "
           f"settled codes a {result['settled']['a']} b {result['settled']['b']}")
     for fault in result["faults"]:

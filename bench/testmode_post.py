@@ -7,6 +7,9 @@ from measure.run import load, main_guard
 from measure.staircase import fit_line
 from measure.waves import WaveError
 
+# both phases are low until reset is released, and no code leaves then
+RESET_RELEASE = 15e-9
+
 
 def code_errors(records):
     """Each channel's code at zero input from the DC sweep, and the error of
@@ -47,7 +50,7 @@ def code_errors(records):
 
 def main():
     waves, vdd = load("testmode.txt")
-    offset, errors = code_errors(read_codes(waves, vdd))
+    offset, errors = code_errors(read_codes(waves, vdd, RESET_RELEASE))
     for channel in ("a", "b"):
         print(f"testmode: channel {channel} code at zero input {offset[channel]:.3f}")
         print(f"testmode: channel {channel} codes off by {min(errors[channel]):+.2f} to {max(errors[channel]):+.2f}")
