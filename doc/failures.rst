@@ -30,9 +30,35 @@ Turn-on transients above vdd (not fixed)
    At each turn-on the bootstrap helper devices see up to 1.45 V for 20 to
    40 ps at ff_cold (1.32 V): the gate undershoots to -0.08 V through the
    inverted clock's coupling, and the PMOS gate overshoots to 1.39 V. The main
-   switches stay within vdd. A slower, split inverted clock and a weaker
-   gate pull-up are the fixes still to be tried, and the item is on the
-   pending list.
+   switches stay within vdd. With the delayed bottom-plate reset below, the
+   worst device at ff_cold is the plate-reset NMOS, 1.52 V from drain to gate
+   for about 80 ps, because the bottom plate undershoots to -0.2 V while the
+   reset is still high. Two shorter delays gave 1.49 to 1.52 V and too little
+   timing margin at ff_cold. The item is on the pending list.
+
+Bootstrap reset drew charge from the floating middle node
+   The bottom plate and the well were reset on the same edge as the gate
+   discharge, so the input device and the well device joined the floating
+   middle node to nodes being pulled to ground while the main switch still
+   conducted. They drew 45 fC at tt, 9 fC of it signal dependent, and the
+   gain moved 0.3 % with the phase edge rate. The simulator integrated this
+   race differently in the two channels at reltol=3e-4 (a 0.7 % gain
+   difference). The reset now comes from the phase through two slow stages,
+   about 0.1 ns after the gate is below the input and 0.15 ns before the
+   conversion starts. The signal-dependent draw fell to 1.0 fC, and the edge
+   rate moves the gain by 0.03 %. The remaining common gain error of -0.8 to
+   -1.2 % (sar_switches_turnoff) is the gate's own feedthrough and charge
+   injection, equal in both channels.
+
+The front sampler's reset was sampled through the source resistance
+   The front switch had the same reset order, and its reset charge came from
+   the 25 ohm source while the switch was still sampling, costing 2.4 LSB at
+   full scale at tt. It now uses the same delayed reset (2.0 LSB).
+
+The later plate reset lowered the boost
+   The delayed reset cost 2 mV of boosted gate and 0.5 % of Ron at ss_cold.
+   The bootstrap capacitors grew by 2.5 % in the SAR switches and 4.5 % in the
+   front sampler.
 
 Common-mode short
 -----------------
@@ -133,9 +159,10 @@ Channels converting with 3 to 4 % different gains (a simulator setting)
    between the gate discharge and the bootstrap capacitor's bottom-plate
    reset, left 12 to 15 mV of error that differed from edge to edge. Every
    bench now runs at reltol=3e-4, with which the staircase at tt gave
-   0.67 LSB. The race itself is real: it draws charge from the floating middle
-   node and costs about 1.4 % of common gain, and a turn-off order that draws
-   none is the fix still to be made.
+   0.67 LSB. The race itself was real, and a
+   later turn-off order removed it (see the front sampler and SAR switches
+   above). With it gone, reltol=3e-4 and reltol=1e-4 give the same sampled
+   level in both channels within 0.05 mV (see Simulator settings).
 
 The logic silently missing from a command bench
    A command bench inlined slice.inc with $ROOT filled in, but logic.inc,
@@ -150,11 +177,22 @@ The comparator free-running during reset
    At ff_cold one of those decisions stopped the transient with a time step
    too small. The logic now holds stop high while rst_n is low.
 
-Channel B's first sample after reset
-   Reset holds phi_b high, so channel B's bootstrap capacitor is never charged
-   before its first window ends, and that first sample does not track the
-   input. The start-up figure counts it (the first good sample is the
-   second), and phase_gen should hold both phases low during reset.
+Reset held phi_b high
+   Reset held phi_b high, so channel B's bootstrap capacitor was never charged
+   before its first window ended, and that first sample did not track. Each
+   phase's gate now has a series NMOS and a keeper PMOS on rst_n, so both
+   phases are low in reset. phi_b rises at release (0.21 ns at tt) and
+   channel B takes the first sample. A release less than about 1 ns before a
+   falling clock edge gives channel B a short first window.
+
+The first codes after reset were unsampled
+   stop followed rst_n and cnv_a was already high, so channel A converted a
+   DAC that had never sampled, and that code left first (128, 126 and 0 at
+   tt, ss_cold and ff_cold against 189). The SAR logic now holds stop until an
+   armed register, set by the channel's own phi and cleared by rst_n, shows a
+   sampled conversion, and no code is taken before it. The start-up bench
+   prints each channel's first code against the input's code (0 codes off at
+   every corner).
 
 An offset bench too slow for CI
    The first offset bench ran the channels alone, from reset, for every

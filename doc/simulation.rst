@@ -72,3 +72,49 @@ ff_cold starts with gear, because trap collapsed there 1.37 us into the
 record of mismatch sample 2, and the lost trap attempt would lengthen the
 longest chain of a CI run by about 11 CPU-minutes. Run again with gear, that
 record gave 43.7 dB.
+
+The turn-off race and the tolerance
+-----------------------------------
+
+The SAR switch's turn-off used to reset its bootstrap capacitor's bottom
+plate while the main switch still conducted. ngspice integrated that race
+differently in the two channels unless the tolerance was tight, which showed
+as a gain difference between the channels. The same 200 ns run of the slice
+at tt (+0.3 V differential DC, the top-plate difference just before each
+channel's first comparison, settled value) was repeated at several settings,
+side by side on one machine, on commit cdd1d13 (race present) and on commit
+9658af9 (bottom-plate reset delayed until the gate is off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Race present: A / B (mV)
+     - Race removed: A / B (mV)
+     - CPU seconds, race present
+   * - reltol=1e-4 xtrtol=7
+     - 290.31 / 290.31
+     - 292.28 / 292.23
+     - 388
+   * - reltol=3e-4 xtrtol=7
+     - 290.56 / 288.45
+     - 292.25 / 292.26
+     - 208
+   * - reltol=2e-4 xtrtol=7
+     - 290.38 / 290.61
+     -
+     - 303
+   * - reltol=3e-4 xtrtol=7 method=gear
+     - 290.04 / 290.04
+     -
+     - 365
+   * - reltol=3e-4 (trtol lowered to 1)
+     - 290.40 / 290.40
+     -
+     - 513
+
+With the race present, reltol=3e-4 put channel B 2.1 mV (0.7 %) below
+channel A, an image at fs/2 - fin about 49 dB below the signal. With it
+removed, reltol=3e-4 and reltol=1e-4 agree within 0.05 mV on both channels,
+so the benches keep reltol=3e-4. ``make sndr-accuracy`` holds this setting to
+reltol=1e-4 on the sndr records themselves (next section).

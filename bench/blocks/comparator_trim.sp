@@ -66,11 +66,11 @@ while i lt count
     alter vinp dc = $&side
     let side = topc - mid/2
     alter vinn dc = $&side
-    tran 2p 1.6n
+    tran 2p 2.6n
     let peakp = -1
     let peakn = -1
-    meas tran peakp max v(outp) from=0.2n to=1.6n
-    meas tran peakn max v(outn) from=0.2n to=1.6n
+    meas tran peakp max v(outp) from=0.2n to=2.6n
+    meas tran peakn max v(outn) from=0.2n to=2.6n
     if peakp gt peakn
       let high = mid
     else
