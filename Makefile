@@ -79,12 +79,14 @@ sndr-accuracy: build
 test:
 	$(PYTHON) -m pytest -q tests
 
-# everything that CI runs
+# everything that CI runs; more runs than cores, so that the nine sndr
+# records and the four test-mode runs start together rather than in two waves
+SIGNOFF_JOBS ?= 13
 .PHONY: check
 check: build
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	  echo "== signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	$(MAKE) test || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """SNDR bench: test-mode trim search, then a coherent record"""
 
-import os
 import sys
 
 from measure.codes import LATENCY, READ_DELAY, read_codes, record
@@ -34,11 +33,6 @@ END = FIRST_RECORD_SAMPLE + (RECORD - 1) * PERIOD + LATENCY + READ_DELAY + 5e-9
 TRIM_BITS = 5
 
 NODES = CODE_NODES + ["outp_a", "outn_a", "outp_b", "outn_b", "xdut.tm"]
-
-
-# Trap integration collapsed on the record at ff_cold, so that record starts
-# with gear rather than losing a trap attempt of about 11 CPU-minutes.
-GEAR_CORNERS = ("ff_cold",)
 
 
 def deck(env, gear=False):
@@ -147,12 +141,9 @@ def record_figures(records):
 
 def main():
     env = environment()
-    gear = os.environ.get("SIGNOFF_CORNER") in GEAR_CORNERS
     try:
-        trims, waves = search_and_record(env, gear)
+        trims, waves = search_and_record(env, False)
     except Collapsed as collapsed:
-        if gear:
-            raise
         print(f"sndr: {collapsed}; running again with gear", flush=True)
         trims, waves = search_and_record(env, True)
     print(f"trim_a = {trims[0]}")

@@ -4,9 +4,10 @@ Design review
 The taisamp architecture was reviewed before any design work, and then fixed.
 The table keeps each finding with its failing case, its severity, the fix and
 the test or run that covers it. A second reading of the architecture added R1
-and R2. Where the covering run belongs to a part that is not
-built yet, the last column says which part brings it, and the case stands on
-the pending list.
+and R2, and a review of the first slice, with its cases run on block decks,
+slice waveforms, Icarus and a Python SAR model, added DR12 to DR23. Where the
+covering run belongs to a part that is not built yet, the last column says
+which part brings it, and the case stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +79,7 @@ the pending list.
      - The comparator's re-arm waits for its outputs to reset and for a
        long-channel delay that covers logic_ns and DAC settling.
      - staircase prints conversion_ns and the least settling margin of any
-       bit; the margin is positive but only tens of picoseconds, and is
-       pending.
+       bit, measured as DR13 says.
    * - DR8
      - The logic cannot store a decision in 0.3 ns and nothing checks its
        delay.
@@ -94,7 +94,7 @@ the pending list.
      - CI gap
      - The planted fault takes phi_a's rising edge from the divider before the
        d delay, so rst_a pulls channel B's held sample toward vcm.
-     - ``tests/faults/phi_a_early.patch`` on convert_corners.
+     - ``tests/faults/phi_a_early.patch`` on convert_typical.
    * - DR10
      - The slice simulation in CI exceeds the 30-minute aim.
      - CI gap
@@ -108,6 +108,99 @@ the pending list.
      - cdac is drawn by its own layout script and extracted with capacitance
        only.
      - thermal_noise once cdac has its layout; pending until then.
+   * - DR12
+     - Each half-bit of the DAC was one cap_cmim with m=64 to 1, and the kit
+       draws one mismatch factor an instance, so the MSB half varied by
+       0.9 % instead of 0.1 %.
+     - sndr_corners meant little
+     - Every DAC unit is its own instance (an xschem instance array with
+       m=1), 512 a channel.
+     - sndr_corners and the offset rows at their samples in CI.
+   * - DR13
+     - The settling margin took the level just before a comparison as the
+       settled one, so a still-moving DAC gave a positive margin.
+     - risks the convert and sndr rows at the slow and fast corners
+     - The margin is taken against the settled level fitted to the step's
+       tail. The bench's control drivers are sized to each control's load,
+       and the comparator's re-arm waits on a timer started by its decision.
+     - ``tests/test_settling.py`` (a 2 ns step must give a negative margin);
+       staircase at every corner; comparator_dac_window block runs. The
+       crossed corner with ss devices and fast passives is pending.
+   * - DR14
+     - The comparator decides at a top-plate common mode of 0.50 to 0.55 V,
+       where its capacitive trim reached only -6.5/+6.1 mV at ss_cold and
+       0.83 mV a step at tt.
+     - risks offset_trimmed and sndr at ss_cold
+     - The staircase prints the common mode at the first comparison. The
+       trim works in the voltage domain (capacitor ratio times vdd), and the
+       offset and noise benches run at 0.50 V.
+     - comparator_trim block runs from 0.45 to 0.60 V at every locked corner;
+       the step at every code is pending.
+   * - DR15
+     - Each channel's start-up codes were compared with its own median, so a
+       stuck channel gave a first good sample of 0.
+     - startup row blind
+     - Codes are compared with the code that the input gives, from both
+       channels' settled codes, which must agree with each other and with
+       the nominal transfer.
+     - ``tests/test_startup.py`` (one channel stuck, both stuck, late start).
+   * - DR16
+     - A mirror-image transfer passed every convert row.
+     - convert rows blind to sign
+     - The staircase fails unless the fitted gain is positive and within 25 %
+       of nominal, with both end codes.
+     - ``tests/test_staircase_match.py``; the planted phase fault now fails
+       the transfer check at tt.
+   * - DR17
+     - Five planted slips in the measures passed all 109 tests.
+     - the specification's test rule
+     - Known-answer and garbled-input tests for every measure, and each slip
+       tried by hand on a scratch copy.
+     - pytest in CI (216 tests).
+   * - DR18
+     - The first codes after reset came from a DAC that had never sampled,
+       and reset held phi_b high so channel B's first sample did not track.
+     - quality; startup row blind
+     - An armed register in the SAR logic, set by phi and cleared by rst_n,
+       holds stop and the code until a sampled conversion. Reset holds both
+       phases low.
+     - startup prints each channel's first code against the input's code
+       (0 codes off at every corner); phase_gen_timing block runs.
+   * - DR19
+     - The SNDR figures moved by up to 3 dB with the simulator's tolerance,
+       because the SAR switch's turn-off race was integrated differently in
+       the two channels.
+     - every SNDR row
+     - The bottom-plate reset now waits until the gate is off. reltol=3e-4
+       then matches reltol=1e-4 within 0.05 mV on both channels' sampled
+       levels. The sndr bench prints each channel's gain and offset and
+       gear_runs.
+     - ``make sndr-accuracy`` and the Simulator settings document.
+   * - DR20
+     - Yosys cannot read the SAR control's register with two asynchronous
+       controls.
+     - blocks every flow row
+     - One clear signal, or the structure of DR21.
+     - The flow script, not built yet (pending).
+   * - DR21
+     - Each decision is the clock and the data of its own register, so the
+       flow's hold repair would store every 1 as a 0.
+     - breaks the converter after synthesis
+     - Set registers on outp with data from the pointer, clear registers on
+       outn, the pointer on valid, a registered stop.
+     - The logic bench on the routed netlist, not built yet (pending).
+   * - DR22
+     - valid drives 30 clock pins, so the decision-to-control delay exceeds
+       logic_ns at every flow corner.
+     - flow slack rows; DAC settling
+     - The structure of DR21 with one buffer.
+     - flow_slow_slack and flow_fast_slack, not built yet (pending).
+   * - DR23
+     - Five leaf schematics have no wire and two only stubs, so a reader
+       cannot follow the topology.
+     - a design review cannot follow the circuits
+     - Redraw each leaf as a wired diagram with its netlist unchanged.
+     - netgen against the netlist before the redraw, not done yet (pending).
    * - R1
      - The flow's set_max_delay from outp and outn to the DAC controls matches
        no path, because the logic stores decisions on registers clocked by

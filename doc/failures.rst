@@ -131,13 +131,50 @@ Decision time of 0.70 ns at ss_cold
    integration nodes, so that they are fully reset before re-arm, the latch
    change above and a 10 um tail brought it to 0.61 ns.
 
-Trim range of -9.0 to +8.4 mV at ss_cold (not fixed)
-   The capacitive trim step at ss_cold is 0.55 times its tt value. With an
-   ideal 1 fF imbalance in place of the trim devices the ratio is already 0.72,
-   so a 1.0 mV step at tt cannot reach 12 mV at ss_cold even with perfect
-   capacitors. Longer trim devices and a weaker tail changed neither. A trim
-   that tracks the input pair's gm would hold the range, and the item is on
-   the pending list.
+Trim range of -9.0 to +8.4 mV at ss_cold
+   The capacitive trim step at ss_cold was 0.55 times its tt value. With an
+   ideal 1 fF imbalance in place of the trim devices the ratio was already
+   0.72, so a 1.0 mV step at tt could not reach 12 mV at ss_cold even with
+   perfect capacitors. Longer trim devices and a weaker tail changed neither.
+
+Trim step fell with the slice's common mode
+   The switches' turn-off charge puts the top plates at 0.50 to 0.55 V at the
+   first comparison, not 0.6 V. The offset that an integration-node capacitor
+   gives scales with the input pair's I/gm, and near weak inversion the step
+   fell to 0.83 mV at tt and 0.40 mV at ss_cold (range -6.5/+6.1 mV) at
+   0.50 V. Current trim units on the tail or on the integration nodes
+   conducted during reset, moved the reset level and gave a step of the wrong
+   sign or size, and were not kept. The trim now works in the voltage domain.
+   Each input couples through four MIM units to a node that is held at vss
+   until start rises, and then binary MIM units (1 to 16) step onto one
+   side's node by vdd, so the input shift is a capacitor ratio times vdd. In
+   block runs the step is 0.97 to 0.98 mV at tt and 0.94 to 0.95 mV at
+   ss_cold, with a range of at least -15.1/+14.2 mV, from 0.45 to 0.60 V.
+   The shift is removed when start falls, before the DAC samples, and its
+   residue on the top plate is 0.01 mV at most.
+
+Trim gates delayed the first comparison by 1 ns at ss_cold
+   The start-bar node drove 11 trim drivers through a 1 um inverter, so at
+   0.45 V the first decision missed the trim bench's window. A 4/2 um buffer
+   and a separate inverter for the clock gate brought the delay to 0.60 ns.
+   It still lengthens each conversion once, to about 16.4 ns at ss_cold
+   against the 16.3 ns target, and the item is on the pending list.
+
+The re-arm did not wait for the DAC
+   The comparator re-armed a fixed two-inverter delay after its outputs
+   reset, so the next comparison fired 0.2 to 0.5 ns after the logic's
+   control edge, before the MSB step had settled (-0.09 ns of margin at tt in
+   the staircase). A timer (precharged node, poly resistor and MOS capacitor,
+   with a detector) started by the decision now gates the next comparison,
+   and the DAC is within 0.1 LSB 0.07 to 0.35 ns before the comparison at
+   every locked corner (comparator_dac_window block runs). At ss devices with
+   fast passives at 1.32 V the timer is too short (6.5 mV left), and the
+   item is on the pending list.
+
+Noise rose to 0.46 mV
+   Removing the trim's MOS capacitors from the integration nodes shortened
+   integration at ss_hot from 0.074 to 0.046 ns, and the input-referred noise
+   with kT/C rose from 0.37 to 0.46 mV, within the 0.9 mV limit.
 
 Capacitor DAC
 -------------
@@ -147,6 +184,20 @@ Common-mode glitch during a step
    delay after the other, so the common mode jumps by up to 107 mV for a moment
    during an MSB step. It settles to 0.04 mV and lies inside the MSB settling
    time. It is kept, and noted here for the comparator's input range.
+
+MSB controls too slow for the settling window
+   The bench's logic driver (a 1/2 um inverter for every control) needed
+   about 0.35 ns to swing the MSB input's 80 fF, so the DAC was still
+   2 LSB from its level at the next comparison at tt. logic_ns already runs to
+   the DAC pin, so the bench's last stage is now sized to each control's
+   load (6, 3 and 2 times for bits 6, 5 and 4).
+
+Comparator kickback on the floating top plates
+   When the clock rises and when the comparator resets, it moves the
+   top-plate difference by up to about 5 mV and the common mode by about
+   20 mV, and the charge returns at reset. The settling measure therefore
+   takes the settled level from the step's tail before the clock starts to
+   rise, not from any level after the edge.
 
 Slice
 -----
@@ -212,3 +263,19 @@ Time steps that collapse with trap integration
    which gave 0.55 to 0.58 LSB at every corner, and every command bench runs a
    simulation whose trap time step collapses once more with gear. The lost
    record, simulated again with gear, gave 43.7 dB.
+
+Measures that could not fail
+   The settling margin took the level just before each comparison as the
+   settled one, so a DAC still moving gave a small positive margin (a step
+   with a 2 ns time constant passed). The start-up figure compared each
+   channel with its own median, so a stuck channel gave 0. A mirror-image
+   transfer passed every staircase row. Each measure now fails its broken
+   case, and a test shows it: the margin is taken against the fitted settled
+   level, start-up against the code that the input gives with both channels
+   checked, and the staircase fails unless the fitted gain is positive,
+   within 25 % of nominal and both end codes appear.
+
+Codes read during reset
+   With both phases low in reset, the post scripts met a clock edge at which
+   neither channel owned dout and stopped. Codes are now read from reset
+   release on.

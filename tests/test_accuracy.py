@@ -4,7 +4,7 @@ from accuracy.compare import CompareError, compare, main, read_figures, records
 
 
 def write_run(folder, corner, sample, sndr_db, extra=""):
-    log = folder / corner / "spec" / "sndr" / corner / sample / "run.log"
+    log = folder / corner / "spec" / "sndr" / corner / sample / "command.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(f"sndr: running record\nsignal_dbfs = -0.3\nsndr_db = {sndr_db}\ngain_mismatch_pct = 0.05\n{extra}")
 
@@ -54,7 +54,7 @@ def test_empty_folder_fails(tmp_path):
 
 
 def test_garbled_and_missing_figures_fail(tmp_path):
-    log = tmp_path / "run.log"
+    log = tmp_path / "command.log"
     log.write_text("sndr_db = 4x.2\n")
     with pytest.raises(CompareError, match="not a number"):
         read_figures(log)

@@ -29,9 +29,10 @@ def read_figures(log):
 
 
 def records(folder):
-    """Figures of each record under a signoff run folder, by corner and sample."""
+    """Figures of each record under a signoff run folder, by corner and
+    sample, from the command log that the sndr bench writes in each run."""
     found = {}
-    for log in sorted(Path(folder).glob("**/spec/sndr/**/run.log")):
+    for log in sorted(Path(folder).glob("**/spec/sndr/**/command.log")):
         found[str(log.parent.relative_to(folder)).replace("/spec/sndr", "")] = read_figures(log)
     if not found:
         raise CompareError(f"{folder}: no sndr run")

@@ -43,6 +43,13 @@ input beyond full scale gives code 0 or 255. If a comparison has not resolved
 when its channel samples again, the conversion ends with that bit at its
 pre-installed 1 and the bits below it at 0.
 
+While rst_n is low, both phases are low, both bootstrap capacitors charge and
+dout holds 128. When rst_n rises, channel B opens its first sampling window
+at once and channel A follows at the next falling clk edge. Each channel
+converts only after its own first sampling window, so the first code that
+leaves on dout after reset is a sampled one. Release rst_n at least 1 ns away
+from a falling clk edge, or channel B's first window is short.
+
 ## Results
 
 Figures come from the transistor schematic. Runs: **CI** is the whole
@@ -115,8 +122,15 @@ make check    # every check that CI runs: build, signoff run, the tests, the pen
 
 `make test` runs the unit tests of the measurement code alone, and
 `make build` netlists the cells and builds the co-simulated logic. While you
-design, `signoff sim signoff/taisamp.toml BENCH --corner tt` runs one bench at
-one corner.
+design, `signoff sim signoff/taisamp.toml BENCH --corner tt` runs one slice
+bench at one corner, and `make block BENCH=comparator_trim CORNER=ss_cold`
+runs one block bench of `bench/blocks` at one corner. Besides the locked
+corners, the block configuration has four crossed corners: ss devices at
+1.32 V and -40 C (ss_cold_high), ff devices at 1.08 V and 85 C (ff_hot_low),
+and each of those with the passives of the opposite corner
+(ff_slow_passives, ss_fast_passives). `make sndr-accuracy` runs the sndr
+bench at tt and at one more corner (ACCURACY_CORNER, ss_cold by default) at
+the sign-off setting and at reltol=1e-4, and compares the two.
 
 ## Benches
 
@@ -141,9 +155,9 @@ noise bench runs three short .noise and transient decks in a few seconds.
 
 | Bench | Rows | What it does |
 |---|---|---|
-| staircase | convert_typical, convert_corners | 32 DC levels and one beyond each end, alternating channels; prints max_error_lsb, conversion_ns and the least settling margin |
-| startup | startup | supply ramp over 100 ns, reset released at 150 ns, fixed input; prints the first sample from which every code is right |
-| sndr | sndr_typical, sndr_corners | the test-mode trim search, then a coherent 128-point record at bin 61 |
+| staircase | convert_typical, convert_corners | 32 DC levels and one beyond each end, alternating channels; prints max_error_lsb (failed when the fitted gain is not within 25 % of nominal or an end code is missing), conversion_ns, the top-plate common mode at the first comparison and the least settling margin |
+| startup | startup | supply ramp over 100 ns, reset released at 150 ns, fixed input; prints the first sample from which every code of both channels lies within 2 codes of the input's code, and each channel's first code against it |
+| sndr | sndr_typical, sndr_corners | one transient: the test-mode trim search, paused between trials to set the trim pins, then a coherent 128-point record at bin 61 from two samples after test mode is left; prints each channel's gain and offset from a sine fit, and gear_runs |
 | ripple | supply_spur | 30 mVpp at 3.125 MHz on vdd with a full-range input, 64-point record |
 | noise | thermal_noise | .noise on the comparator in its integration phase, T_int from a transient, kT/C of the DAC |
 | offset | offset_sigma_a, offset_sigma_b, offset_trimmed | DC bisection of each channel's offset, the test-mode trim search, bisection of the residual and of both neighbouring codes |
