@@ -10,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 from measure.decks import environment
+from measure.levels import TOP_CM as TOP_COMMON_MODE, top_common_mode
 from measure.waves import WaveError, crossings, read_wrdata, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,9 +20,8 @@ ZERO_CELSIUS = 273.15
 VCM = 0.6
 VREF_SPAN = 0.47
 
-# Top-plate common mode at the first comparison in the slice's staircase, one
-# value for every corner until per-corner values are read from the staircase.
-TOP_CM = 0.50
+# Top-plate common mode at the first comparison, set for the corner in main()
+TOP_CM = TOP_COMMON_MODE["tt"]
 
 # 1/4 LSB of input, split between the sides
 DECISION_INPUT = 0.8e-3
@@ -278,7 +278,10 @@ class Simulator:
 
 
 def main():
+    global TOP_CM
     env = environment()
+    TOP_CM = top_common_mode(os.environ.get("SIGNOFF_CORNER"))
+    print(f"{Path(__file__).stem}: comparator inputs at {TOP_CM * 1e3:.0f} mV common mode", flush=True)
     simulator = Simulator(env)
     vdd = env["vdd"]
 

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Offset bench: channel offsets, trim search and residuals"""
 
+import os
 import sys
+from pathlib import Path
 
 from measure.decks import ROOT, environment, run_ngspice
+from measure.levels import TOP_CM as TOP_COMMON_MODE, top_common_mode
 from measure.search import TRIM_MAX, TRIM_MIN, trim_search
 from measure.waves import WaveError, crossings
 
@@ -15,9 +18,8 @@ SPAN_MV = 20.0
 STEPS = 11
 WIDENING = 2.0
 
-# Top-plate common mode at the first comparison in the slice's staircase, one
-# value for every corner until per-corner values are read from the staircase.
-TOP_CM = 0.50
+# Top-plate common mode at the first comparison, set for the corner in main()
+TOP_CM = TOP_COMMON_MODE["tt"]
 
 # Each simulation is one comparison a channel: the top plates sit at their
 # levels through 10 kohm from the operating point on, start rises at 1 ns and
@@ -230,7 +232,10 @@ def neighbour_codes(trims, shift):
 
 
 def main():
+    global TOP_CM
     env = environment()
+    TOP_CM = top_common_mode(os.environ.get("SIGNOFF_CORNER"))
+    print(f"{Path(__file__).stem}: comparator inputs at {TOP_CM * 1e3:.0f} mV common mode", flush=True)
     simulator = Simulator(env)
 
     # offsets before trim
