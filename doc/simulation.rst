@@ -118,3 +118,38 @@ channel A, an image at fs/2 - fin about 49 dB below the signal. With it
 removed, reltol=3e-4 and reltol=1e-4 agree within 0.05 mV on both channels,
 so the benches keep reltol=3e-4. ``make sndr-accuracy`` holds this setting to
 reltol=1e-4 on the sndr records themselves (next section).
+
+The sndr records at two tolerances
+----------------------------------
+
+``make sndr-accuracy`` runs the sndr bench at tt and at one more corner with
+the sign-off setting and with reltol=1e-4, and ``bench/accuracy/compare.py``
+fails unless every record agrees within 0.3 dB. Its tt pair was run on
+commit 9658af9, beside other runs on an 8-core machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - SNDR (dB)
+     - Gain difference A to B (%)
+     - CPU seconds
+   * - reltol=3e-4 xtrtol=7
+     - 50.361
+     - -0.066
+     - 3425
+   * - reltol=1e-4 xtrtol=7
+     - 50.344
+     - -0.066
+     - 5697
+
+The two agree within 0.02 dB, against 3.2 dB on the same pair before the
+turn-off race was removed. The worst corner record has not been compared
+yet, and neither pair has been repeated on the comparator with the
+voltage-domain trim; the pending list keeps both.
+
+Looser settings were tried on the 200 ns run above with the new comparator
+(commit 3438116). reltol=5e-4 moved both channels by 1.2 to 1.8 mV against
+reltol=3e-4 and cost 0.77 times as much, reltol=1e-3 put the channels 16 mV
+apart, and reltol=1e-3 with gear left them 0.6 mV apart at 0.67 times the
+cost. None of them is used.

@@ -52,43 +52,45 @@ from a falling clk edge, or channel B's first window is short.
 
 ## Results
 
-Figures come from the transistor schematic. Runs: **CI** is the whole
-`make check` of commit 74fae92 in a fresh clone on 2026-12-19 (every bench at
-the corners and samples that its rows name); **staircase** is
-`signoff sim signoff/taisamp.toml staircase` at every corner on commit 745e912,
-which integrates that bench with gear; **sndr ff_cold 2** is the one record of
-the CI run that trap could not finish (ff_cold, mismatch sample 2), simulated
-again with gear, as the sndr bench now does at ff_cold from the start.
+Figures come from the transistor schematic. The runs of this design are
+**wave**, the first eight sndr records of a whole `make check` of commit
+3438116 in a fresh clone, read from their run folders after that run was
+stopped (it could not have finished within CI's limit on that machine, see
+Simulation cost); **ver**, `signoff sim signoff/taisamp.toml staircase startup
+offset power noise` on commit 61f9373 at the corners and samples that the
+rows name; and **accuracy**, the tt pair of `make sndr-accuracy` on commit
+9658af9. Earlier figures are from the CI run of commit 74fae92.
 
 | Row | Limit | Figure | Corners and samples | Run |
 |---|---|---|---|---|
-| convert_typical | at most 1 LSB | 0.55 LSB | tt | staircase |
-| convert_corners | at most 1.5 LSB | 0.58 LSB (worst, ff_cold) | every corner | staircase |
-| startup | at most 4 samples | 1 | every corner | CI |
-| sndr_typical | at least 45 dB | 46.0 dB | tt | CI |
-| sndr_corners | at least 43.5 dB | 43.6 dB (worst, ss_cold sample 2; 43.7 dB at ff_cold sample 2) | every corner, 2 samples | CI, sndr ff_cold 2 |
-| supply_spur | at most -45 dBFS | -53.8 dBFS (worst, ss_cold) | every corner | CI |
-| thermal_noise | at most 0.9 mV | 0.39 mV (kT/C from the DAC schematic) | ss_hot | CI |
-| offset_sigma_a | at most 4 mV | 1.97 mV | tt, 16 samples | CI |
-| offset_sigma_b | at most 4 mV | 3.47 mV | tt, 16 samples | CI |
-| offset_trimmed | at most 0.6 mV | 0.52 mV (worst sample) | tt, 16 samples | CI |
-| testmode_code | at most 1 code | 1 code at ff_cold, 0 elsewhere | every corner | CI |
-| power | at most 1.5 mW | 0.25 mW analog; logic not yet measured | tt | CI |
+| convert_typical | at most 1 LSB | 0.52 LSB | tt | ver |
+| convert_corners | at most 1.5 LSB | 0.52 LSB worst (tt; 0.44 at ss_hot and ss_cold) | tt, ss_hot, ss_cold; ff_cold not finished | ver |
+| startup | at most 4 samples | 0, and each channel's first code exactly the input's | every corner | `signoff sim` of startup on commit 9658af9, before the comparator change |
+| sndr_typical | at least 45 dB | 51.05 dB | tt | wave |
+| sndr_corners | at least 43.5 dB | 49.09 dB worst (ss_hot sample 1); tt 50.05 and 50.54, ss_hot 49.09 and 49.85, ss_cold 50.03 and 49.64 dB | tt, ss_hot, ss_cold with 2 samples; ff_cold not run on this design | wave |
+| supply_spur | at most -45 dBFS | -53.8 dBFS (worst, ss_cold), before this design | every corner | CI of 74fae92 |
+| thermal_noise | at most 0.9 mV | 0.46 mV (kT/C from the DAC schematic) | ss_hot | the noise bench on the new comparator, at 0.50 V common mode |
+| offset_trimmed | at most 0.6 mV | 0.42 mV worst of the first 8 samples | tt, 16 samples | ver |
+| offset_sigma_a, offset_sigma_b | at most 4 mV | not read before this session ended; 1.97 and 3.47 mV before this design | tt, 16 samples | CI of 74fae92 |
+| testmode_code | at most 1 code | 1 code at ff_cold, 0 elsewhere, before this design | every corner | CI of 74fae92 |
+| power | at most 1.5 mW | 0.25 mW analog before this design, not yet rerun; logic not yet measured | tt | CI of 74fae92 |
 | model_match, model_noise | | not built yet | | |
 | logic_bench, logic_reset, flow rows | | not built yet | | |
 
-The staircase also prints the conversion time (9.5 ns at tt, 14.6 ns at
-ss_hot, 6.6 ns at ff_cold, against 18 ns) and the settling margin of the DAC
-before each comparison, which is positive but only 4 to 16 ps. At tt the sndr
-bench prints the fs/2 tone at -71.7 dBFS and the third harmonic at -54.9 dBFS.
-The full-scale range is 0.829 Vpp (309 codes a volt in the staircase at tt),
-so the 0.8 Vpp input sits at -0.31 dBFS.
+The sndr bench prints its error terms. The largest is the fs/2 tone of the
+channels' trimmed offsets (-57.2 dBFS at ss_hot sample 1, -59.0 dBFS at tt
+sample 1); the third harmonic lies at -63 to -82 dBFS and the channels' gains
+agree within 0.11 %. On the tt record the sign-off setting (reltol=3e-4) and
+reltol=1e-4 gave 50.36 and 50.34 dB (accuracy). An ideal 8-bit quantizer on
+the same record gives 49.1 to 50.5 dB, depending on the sub-LSB phase and
+offset, so the records are limited by quantization.
 
-Every figure comes from the schematic (transistors with junction areas and
-estimated wire loads, the co-simulated logic and the bench board of
-`bench/common/board.inc`), none yet from an extracted layout or the model. Rows not yet
-met, and parts not yet built, are listed in `signoff/pending`, which CI
-prints.
+The staircase also prints the conversion time (11.4 ns at tt, 14.8 ns at
+ss_hot, 14.1 ns at ss_cold, against 18 ns), the top-plate common mode at the
+first comparison (529 to 535 mV at tt, 545 to 559 mV at the slow corners) and
+the settling margin, which the pending list keeps. The full-scale range is
+0.829 Vpp, so the 0.8 Vpp input sits at -0.3 dBFS. Rows not yet met, and parts
+not yet built, are listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -100,16 +102,25 @@ is on the pending list.
 
 ## Simulation cost
 
-The slice simulates at about 8 CPU-minutes for each microsecond of simulated
-time (8.1 over the CI run of commit 74fae92, one ngspice thread a run, trap
-integration at reltol=3e-4). That CI run held 55 us of simulation and took
-80.5 minutes on the 8 cores of the machine it ran on, of which the benches took
-71 minutes and the planted fault 10 minutes. The sndr bench takes half of the
-CPU time (nine runs of 3 us, at tt and at every corner with two mismatch
-samples), and the test-mode bench most of the rest. A run whose trap time
-step collapses is repeated with gear, which costs about 1.6 times as much, and
-the sndr record at ff_cold starts with gear. The benches are listed longest
-first in the configuration, so that the long runs start together.
+Every run is one ngspice thread with trap integration at reltol=3e-4, the
+setting that the Simulator settings document shows to agree with reltol=1e-4.
+A run whose trap time step collapses is repeated with gear, which costs about
+1.6 times as much; the staircase deck integrates with gear from the start.
+
+The cost of a slice run depends strongly on the machine and its load. The CI
+run of commit 74fae92, on the machine of its session, took 25 CPU-minutes for
+each sndr record and 80.5 minutes in all. On the machine of the next
+session, with eight or more runs at once, a record took 57 CPU-minutes before
+the comparator's trim and re-arm timer were added (commit 9658af9) and more
+than 73 after (commit 3438116, which adds 62 devices to each comparator and
+one capacitor instance to each DAC unit). At that rate the locked runs need
+about 1,200 to 1,400 CPU-minutes, so a whole CI run there takes more than
+two hours, over both the 60-minute target and CI's time limit. The pending
+list keeps this as ci_time.
+
+`make check` starts 13 runs at once (SIGNOFF_JOBS), so that the nine sndr
+records and the four test-mode runs share the cores from the start instead
+of queueing in two waves behind each other.
 
 ## Use
 
