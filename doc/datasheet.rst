@@ -49,21 +49,21 @@ References
 ----------
 
 The references sit at vcm = 0.6 V and vrefp - vrefn = 0.47 V. The staircase at
-tt (commit 745e912) gives 309 codes a volt, so full scale is 0.829 Vpp and the
-0.8 Vpp input lies at -0.31 dBFS. That gain puts the top-plate parasitic at the
-sampling instant at about 12.5 % of the array
-(0.415 V = 0.47 V x 127/128 x C_array / (C_array + C_top)), inside the 11 to 15 %
-the reference span was chosen for.
+tt (commit 61f9373) gives 316 codes a volt, so full scale is 0.810 Vpp and the
+0.8 Vpp input lies at -0.1 dBFS, closer to full scale than the -0.3 to
+-0.5 dBFS that the reference span was chosen for (309 codes a volt before the
+bootstrap turn-off was changed). The sndr records at every corner put the
+signal at -0.21 to -0.24 dBFS without clipping.
 
 Curves
 ------
 
 .. image:: staircase_tt.png
 
-Staircase at tt (commit 745e912): codes of both channels over 32 levels and
+Staircase at tt (commit 61f9373): codes of both channels over 32 levels and
 one beyond each end, and their error from the best-fit line.
 
 .. image:: sndr_spectrum_tt.png
 
 Spectrum of the 128-point record at bin 61 (23.83 MHz) at tt, after the
-test-mode trim search (CI run of commit 74fae92).
+test-mode trim search (sndr bench of a whole CI run of commit 3438116).

@@ -89,7 +89,8 @@ The staircase also prints the conversion time (11.4 ns at tt, 14.8 ns at
 ss_hot, 14.1 ns at ss_cold, against 18 ns), the top-plate common mode at the
 first comparison (529 to 535 mV at tt, 545 to 559 mV at the slow corners) and
 the settling margin, which the pending list keeps. The full-scale range is
-0.829 Vpp, so the 0.8 Vpp input sits at -0.3 dBFS. Rows not yet met, and parts
+0.810 Vpp at tt (316 codes a volt), so the 0.8 Vpp input sits at -0.1 dBFS,
+and the pending list asks for a wider reference span. Rows not yet met, and parts
 not yet built, are listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
@@ -148,7 +149,9 @@ the sign-off setting and at reltol=1e-4, and compares the two.
 Each bench is a plain ngspice deck in `bench/` (with a post script where it
 needs one) or a Python command bench. The table gives the runs, simulated time
 and CPU seconds (ngspice's own analysis time) of each bench in the CI run of
-commit 74fae92, made by `bench/bench_times.py` from its run folder. Since
+commit 74fae92, made by `bench/bench_times.py` from its run folder. No whole CI run of the current design has finished
+yet; on the machine of the last session its runs took more than twice as
+long (see Simulation cost). Since
 then the staircase integrates with gear, about 1.6 times its CPU time. The
 noise bench runs three short .noise and transient decks in a few seconds.
 
