@@ -149,11 +149,12 @@ the sign-off setting and at reltol=1e-4, and compares the two.
 Each bench is a plain ngspice deck in `bench/` (with a post script where it
 needs one) or a Python command bench. The table gives the runs, simulated time
 and CPU seconds (ngspice's own analysis time) of each bench in the CI run of
-commit 74fae92, made by `bench/bench_times.py` from its run folder. No whole CI run of the current design has finished
-yet; on the machine of the last session its runs took more than twice as
-long (see Simulation cost). Since
+commit 74fae92, made by `bench/bench_times.py` from its run folder. Since
 then the staircase integrates with gear, about 1.6 times its CPU time. The
-noise bench runs three short .noise and transient decks in a few seconds.
+noise bench runs three short .noise and transient decks in a few seconds. No
+whole CI run of the current design has finished yet. On the 8-core machine
+that made this design's runs, each run took more than twice as long (see
+Simulation cost).
 
 | Bench | Runs | Simulated (us) | CPU (s) | CPU-min per us |
 |---|---|---|---|---|
