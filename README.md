@@ -64,7 +64,7 @@ rows name; and **accuracy**, the tt pair of `make sndr-accuracy` on commit
 | Row | Limit | Figure | Corners and samples | Run |
 |---|---|---|---|---|
 | convert_typical | at most 1 LSB | 0.52 LSB | tt | ver |
-| convert_corners | at most 1.5 LSB | 0.52 LSB worst (tt; 0.44 at ss_hot and ss_cold) | tt, ss_hot, ss_cold; ff_cold not finished | ver |
+| convert_corners | at most 1.5 LSB | 0.53 LSB worst (ff_cold; 0.52 at tt, 0.44 at ss_hot and ss_cold) | every corner | ver |
 | startup | at most 4 samples | 0, and each channel's first code exactly the input's | every corner | `signoff sim` of startup on commit 9658af9, before the comparator change |
 | sndr_typical | at least 45 dB | 51.05 dB | tt | wave |
 | sndr_corners | at least 43.5 dB | 49.09 dB worst (ss_hot sample 1); tt 50.05 and 50.54, ss_hot 49.09 and 49.85, ss_cold 50.03 and 49.64 dB | tt, ss_hot, ss_cold with 2 samples; ff_cold not run on this design | wave |
@@ -86,8 +86,9 @@ the same record gives 49.1 to 50.5 dB, depending on the sub-LSB phase and
 offset, so the records are limited by quantization.
 
 The staircase also prints the conversion time (11.4 ns at tt, 14.8 ns at
-ss_hot, 14.1 ns at ss_cold, against 18 ns), the top-plate common mode at the
-first comparison (529 to 535 mV at tt, 545 to 559 mV at the slow corners) and
+ss_hot, 14.1 ns at ss_cold, 9.7 ns at ff_cold, against 18 ns), the top-plate common mode at the
+first comparison (529 to 535 mV at tt, 545 to 559 mV at the slow corners, 512 to 520 mV at
+ff_cold) and
 the settling margin, which the pending list keeps. The full-scale range is
 0.810 Vpp at tt (316 codes a volt), so the 0.8 Vpp input sits at -0.1 dBFS,
 and the pending list asks for a wider reference span. Rows not yet met, and parts
