@@ -69,7 +69,7 @@ rows name; and **accuracy**, the tt pair of `make sndr-accuracy` on commit
 | sndr_typical | at least 45 dB | 51.05 dB | tt | wave |
 | sndr_corners | at least 43.5 dB | 49.09 dB worst (ss_hot sample 1); tt 50.05 and 50.54, ss_hot 49.09 and 49.85, ss_cold 50.03 and 49.64 dB | tt, ss_hot, ss_cold with 2 samples; ff_cold not run on this design | wave |
 | supply_spur | at most -45 dBFS | -53.8 dBFS (worst, ss_cold), before this design | every corner | CI of 74fae92 |
-| thermal_noise | at most 0.9 mV | 0.46 mV (kT/C from the DAC schematic) | ss_hot | the noise bench on the new comparator, at 0.50 V common mode |
+| thermal_noise | at most 0.9 mV | 0.47 mV (kT/C from the DAC schematic) | ss_hot | ver |
 | offset_sigma_a | at most 4 mV | 2.7 mV | tt, 16 samples | ver |
 | offset_sigma_b | at most 4 mV | 2.3 mV | tt, 16 samples | ver |
 | offset_trimmed | at most 0.6 mV | 0.42 mV (worst sample) | tt, 16 samples | ver |
