@@ -65,7 +65,7 @@ rows name; and **accuracy**, the tt pair of `make sndr-accuracy` on commit
 |---|---|---|---|---|
 | convert_typical | at most 1 LSB | 0.52 LSB | tt | ver |
 | convert_corners | at most 1.5 LSB | 0.53 LSB worst (ff_cold; 0.52 at tt, 0.44 at ss_hot and ss_cold) | every corner | ver |
-| startup | at most 4 samples | 0, and each channel's first code exactly the input's | every corner | `signoff sim` of startup on commit 9658af9, before the comparator change |
+| startup | at most 4 samples | 0, and each channel's first code exactly the input's | every corner | ver |
 | sndr_typical | at least 45 dB | 51.05 dB | tt | wave |
 | sndr_corners | at least 43.5 dB | 49.09 dB worst (ss_hot sample 1); tt 50.05 and 50.54, ss_hot 49.09 and 49.85, ss_cold 50.03 and 49.64 dB | tt, ss_hot, ss_cold with 2 samples; ff_cold not run on this design | wave |
 | supply_spur | at most -45 dBFS | -53.8 dBFS (worst, ss_cold), before this design | every corner | CI of 74fae92 |
