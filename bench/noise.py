@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from measure.decks import environment
-from measure.levels import TOP_CM as TOP_COMMON_MODE, top_common_mode
+from measure.levels import top_common_mode
 from measure.waves import WaveError, crossings, read_wrdata, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,7 +21,6 @@ VCM = 0.6
 VREF_SPAN = 0.47
 
 # Top-plate common mode at the first comparison, set for the corner in main()
-TOP_CM = TOP_COMMON_MODE["tt"]
 
 # 1/4 LSB of input, split between the sides
 DECISION_INPUT = 0.8e-3
@@ -167,7 +166,7 @@ DAC_CONTROLS = [
 ]
 
 
-def decision_deck():
+def decision_deck(top_cm):
     """One decision from reset, with the comparator on its own DAC's top plates."""
     half = DECISION_INPUT / 2
     return [
@@ -176,8 +175,8 @@ def decision_deck():
         *CONTROLS,
         *DAC_CONTROLS,
         "* the top plates float during the decision and are biased through 10 Meg",
-        f"vinp srcp 0 {TOP_CM + half:.6f}",
-        f"vinn srcn 0 {TOP_CM - half:.6f}",
+        f"vinp srcp 0 {top_cm + half:.6f}",
+        f"vinn srcn 0 {top_cm - half:.6f}",
         "rbp srcp top_p 10meg",
         "rbn srcn top_n 10meg",
         f"xdac top_p top_n {DAC_PINS}",
@@ -191,13 +190,13 @@ def decision_deck():
     ]
 
 
-def noise_deck(middle):
+def noise_deck(middle, top_cm):
     """The comparator held in integration, with a differential input source."""
     return [
         "vdd vdd 0 {vdd}",
         "vstart start 0 {vdd}",
         *CONTROLS,
-        f"vcm cm 0 {TOP_CM}",
+        f"vcm cm 0 {top_cm}",
         "vdiff drive 0 dc 0 ac 1",
         "einp inp cm drive 0 0.5",
         "einn inn cm drive 0 -0.5",
@@ -221,7 +220,7 @@ def noise_deck(middle):
     ]
 
 
-def capacitance_deck():
+def capacitance_deck(top_cm):
     """Top-plate capacitance of the DAC alone at the sampling instant.
 
     Reset is released and the bottom plates sit at the mid-code state, with
@@ -230,8 +229,8 @@ def capacitance_deck():
     return [
         "vdd vdd 0 {vdd}",
         *DAC_CONTROLS,
-        f"vtp top_p 0 dc {TOP_CM} ac 1",
-        f"vtn top_n 0 dc {TOP_CM} ac 1",
+        f"vtp top_p 0 dc {top_cm} ac 1",
+        f"vtn top_n 0 dc {top_cm} ac 1",
         f"xdac top_p top_n {DAC_PINS}",
         ".control",
         "set num_threads=1",
@@ -278,16 +277,15 @@ class Simulator:
 
 
 def main():
-    global TOP_CM
     env = environment()
-    TOP_CM = top_common_mode(os.environ.get("SIGNOFF_CORNER"))
-    print(f"{Path(__file__).stem}: comparator inputs at {TOP_CM * 1e3:.0f} mV common mode", flush=True)
+    top_cm = top_common_mode(os.environ.get("SIGNOFF_CORNER"))
+    print(f"{Path(__file__).stem}: comparator inputs at {top_cm * 1e3:.0f} mV common mode", flush=True)
     simulator = Simulator(env)
     vdd = env["vdd"]
 
     # integration time from a decision
     nodes = ["ck", "dp", "dn", "la", "lb", "outp", "outn"]
-    waves = read_wrdata(simulator.run("decision", decision_deck()), nodes)
+    waves = read_wrdata(simulator.run("decision", decision_deck(top_cm)), nodes)
     start, end, fall = integration_window(waves, vdd)
     t_int = end - start
     middle = vdd - fall / 2
@@ -299,7 +297,7 @@ def main():
     print(f"middle_v = {middle:.4f}")
 
     # input-referred density at the middle of integration
-    spectrum = read_wrdata(simulator.run("noise", noise_deck(middle)), ["inoise", "onoise"])
+    spectrum = read_wrdata(simulator.run("noise", noise_deck(middle, top_cm)), ["inoise", "onoise"])
     density = spot_density(spectrum["time"], spectrum["inoise"])
     print(f"density_nv = {density * 1e9:.4f}")
     comparator = integrated_rms(density ** 2, t_int)
@@ -311,7 +309,7 @@ def main():
     # The DAC alone is taken, without the comparator gates and switch junctions
     # that also sit on the top plate, so the figure errs high.
     view = dac_view(CONFIG.read_text())
-    log = simulator.run("capacitance", capacitance_deck()).with_suffix(".log").read_text(errors="replace")
+    log = simulator.run("capacitance", capacitance_deck(top_cm)).with_suffix(".log").read_text(errors="replace")
     sides = [read_figure(log, "cap_p"), read_figure(log, "cap_n")]
     for side, value in zip("pn", sides):
         if not CAP_RANGE[0] <= value <= CAP_RANGE[1]:

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from measure.decks import ROOT, environment, run_ngspice
-from measure.levels import TOP_CM as TOP_COMMON_MODE, top_common_mode
+from measure.levels import top_common_mode
 from measure.search import TRIM_MAX, TRIM_MIN, trim_search
 from measure.waves import WaveError, crossings
 
@@ -19,7 +19,6 @@ STEPS = 11
 WIDENING = 2.0
 
 # Top-plate common mode at the first comparison, set for the corner in main()
-TOP_CM = TOP_COMMON_MODE["tt"]
 
 # Each simulation is one comparison a channel: the top plates sit at their
 # levels through 10 kohm from the operating point on, start rises at 1 ns and
@@ -152,14 +151,14 @@ def trim_sources(channel, code):
     return [f"vtrim_{channel}{bit} trim_{channel}{bit} 0 dc {{vdd*{(value >> bit) & 1}}}" for bit in range(5)]
 
 
-def channel_lines(channel, level_mv):
+def channel_lines(channel, level_mv, top_cm):
     """One sar_channel with its DAC at reset and its top plates held at vcm
     plus and minus half the level."""
     level = level_mv / 1000
     trims = " ".join(f"trim_{channel}{bit}" for bit in range(4, -1, -1))
     return [
-        f"vtop_{channel}p top_{channel}p_source 0 dc {TOP_CM + level / 2:.9f}",
-        f"vtop_{channel}n top_{channel}n_source 0 dc {TOP_CM - level / 2:.9f}",
+        f"vtop_{channel}p top_{channel}p_source 0 dc {top_cm + level / 2:.9f}",
+        f"vtop_{channel}n top_{channel}n_source 0 dc {top_cm - level / 2:.9f}",
         f"rtop_{channel}p top_{channel}p_source top_{channel}p 10k",
         f"rtop_{channel}n top_{channel}n_source top_{channel}n 10k",
         f"xchannel_{channel} top_{channel}p top_{channel}n " + "0 " * 14
@@ -167,7 +166,7 @@ def channel_lines(channel, level_mv):
     ]
 
 
-def deck(env, name, levels_mv, trims, test_mode):
+def deck(env, name, levels_mv, trims, test_mode, top_cm):
     lines = [
         f"taisamp offset {name}",
         f".include {env['header']}",
@@ -181,7 +180,7 @@ def deck(env, name, levels_mv, trims, test_mode):
         f"vstart start 0 pwl(0 0 {START:.4e} 0 {START + 50e-12:.4e} {{vdd}})",
     ]
     for channel, level, code in zip(CHANNELS, levels_mv, trims):
-        lines += trim_sources(channel, code) + channel_lines(channel, level)
+        lines += trim_sources(channel, code) + channel_lines(channel, level, top_cm)
     lines += [
         ".control",
         "set num_threads=1",
@@ -198,14 +197,15 @@ def deck(env, name, levels_mv, trims, test_mode):
 class Simulator:
     """Runs one ngspice process a comparison of both channels."""
 
-    def __init__(self, env):
+    def __init__(self, env, top_cm):
         self.env = env
+        self.top_cm = top_cm
         self.count = 0
 
     def decide(self, levels_mv, trims, test_mode):
         self.count += 1
         name = f"sim{self.count:02d}"
-        text = deck(self.env, name, levels_mv, trims, test_mode)
+        text = deck(self.env, name, levels_mv, trims, test_mode, self.top_cm)
         waves = run_ngspice(self.env["folder"], name, text, NODES)
         return [decision(waves, self.env["vdd"], channel) for channel in CHANNELS]
 
@@ -232,11 +232,10 @@ def neighbour_codes(trims, shift):
 
 
 def main():
-    global TOP_CM
     env = environment()
-    TOP_CM = top_common_mode(os.environ.get("SIGNOFF_CORNER"))
-    print(f"{Path(__file__).stem}: comparator inputs at {TOP_CM * 1e3:.0f} mV common mode", flush=True)
-    simulator = Simulator(env)
+    top_cm = top_common_mode(os.environ.get("SIGNOFF_CORNER"))
+    print(f"{Path(__file__).stem}: comparator inputs at {top_cm * 1e3:.0f} mV common mode", flush=True)
+    simulator = Simulator(env, top_cm)
 
     # offsets before trim
     before = offsets(lambda levels: normal_decisions(simulator, levels, (0, 0)))

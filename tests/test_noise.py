@@ -163,3 +163,14 @@ def test_a_run_without_output_fails_on_reading(simulator):
     output = simulator("echo done\n").run("noise", [])
     with pytest.raises(WaveError, match="no simulator output"):
         read_wrdata(output, ["inoise", "onoise"])
+
+
+def test_decks_bias_the_comparator_at_the_given_common_mode():
+    print("noise: every deck at 0.518 V common mode, the decision input split about it")
+    decision = "\n".join(noise.decision_deck(0.518))
+    half = noise.DECISION_INPUT / 2
+    assert f"vinp srcp 0 {0.518 + half:.6f}" in decision
+    assert f"vinn srcn 0 {0.518 - half:.6f}" in decision
+    assert "vcm cm 0 0.518" in "\n".join(noise.noise_deck(0.9, 0.518))
+    capacitance = "\n".join(noise.capacitance_deck(0.518))
+    assert "vtp top_p 0 dc 0.518 ac 1" in capacitance and "vtn top_n 0 dc 0.518 ac 1" in capacitance

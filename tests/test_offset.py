@@ -138,4 +138,14 @@ def test_a_failed_or_silent_simulation_fails(tmp_path, monkeypatch, script, mess
     monkeypatch.setenv("PATH", f"{binary}:{__import__('os').environ['PATH']}")
     env = {"header": "header.spice", "netlist": "cells.spice", "folder": tmp_path, "vdd": 1.2}
     with pytest.raises((offset.BenchError, WaveError), match=message):
-        offset.normal_decisions(offset.Simulator(env), (1.0, -1.0), (0, 0))
+        offset.normal_decisions(offset.Simulator(env, 0.538), (1.0, -1.0), (0, 0))
+
+
+def test_deck_holds_the_top_plates_at_the_given_common_mode():
+    print("offset: top plates at 0.553 V plus and minus half of +2 mV on A and -4 mV on B")
+    env = {"header": "header.spice", "netlist": "cells.spice"}
+    text = offset.deck(env, "sim01", (2.0, -4.0), (0, 0), False, 0.553)
+    assert "vtop_ap top_ap_source 0 dc 0.554000000" in text
+    assert "vtop_an top_an_source 0 dc 0.552000000" in text
+    assert "vtop_bp top_bp_source 0 dc 0.551000000" in text
+    assert "vtop_bn top_bn_source 0 dc 0.555000000" in text
