@@ -48,9 +48,10 @@ $(BUILD)/bench/testmode_input.inc: bench/make_testmode.py
 	$(PYTHON) bench/make_testmode.py $@
 
 # main job: SNDR of the slice at typical, with its spectrum
+SWEEPS_CONFIG := bench/sweeps/sweeps.toml
 .PHONY: sndr
 sndr: build
-	signoff sim signoff/taisamp.toml sndr --corner tt --samples 0 --out $(BUILD)/sndr
+	signoff sim $(SWEEPS_CONFIG) sndr --corner tt --samples 0 --out $(BUILD)/sndr
 	$(PYTHON) bench/plot_spectrum.py $(BUILD)/sndr/spec/sndr/tt/codes.txt $(BUILD)/sndr/sndr_spectrum.png
 
 # one block bench at one corner, outside CI
@@ -67,7 +68,7 @@ ACCURACY := $(BUILD)/accuracy
 .PHONY: sndr-accuracy
 sndr-accuracy: build
 	@mkdir -p $(ACCURACY)
-	for config in signoff/taisamp.toml bench/accuracy/fine.toml; do \
+	for config in $(SWEEPS_CONFIG) bench/accuracy/fine.toml; do \
 	  run=$(ACCURACY)/$$(basename $$config .toml); \
 	  signoff sim $$config sndr --corner tt --samples 0 --out $$run/tt > $$run.tt.log 2>&1 & \
 	  signoff sim $$config sndr --corner $(ACCURACY_CORNER) --out $$run/$(ACCURACY_CORNER) > $$run.corner.log 2>&1 & \
@@ -79,9 +80,19 @@ sndr-accuracy: build
 test:
 	$(PYTHON) -m pytest -q tests
 
-# everything that CI runs; more runs than cores, so that the nine sndr
-# records and the four test-mode runs start together rather than in two waves
-SIGNOFF_JOBS ?= 13
+# the sndr and testmode rows outside CI, at the corners and samples that
+# their rows name: the nine sndr records and the four test-mode runs
+SWEEP_JOBS ?= 8
+SWEEPS := $(BUILD)/sweeps
+.PHONY: sweeps
+sweeps: build
+	@mkdir -p $(SWEEPS)
+	git rev-parse --short HEAD > $(SWEEPS).commit.txt
+	signoff sim $(SWEEPS_CONFIG) sndr testmode -j $(SWEEP_JOBS) --out $(SWEEPS) > $(SWEEPS).log 2>&1; \
+	  status=$$?; cat $(SWEEPS).log; exit $$status
+
+# everything that CI runs, one run a core
+SIGNOFF_JOBS ?= 8
 .PHONY: check
 check: build
 	@status=0; for config in signoff/*.toml; do \

@@ -153,3 +153,100 @@ Looser settings were tried on the 200 ns run above with the new comparator
 reltol=3e-4 and cost 0.77 times as much, reltol=1e-3 put the channels 16 mV
 apart, and reltol=1e-3 with gear left them 0.6 mV apart at 0.67 times the
 cost. None of them is used.
+
+Where a slice run's time goes
+-----------------------------
+
+On the 8-core machine of commit 12927a7's runs (2.0 GHz), a slice run costs
+27 to 31 CPU-minutes a simulated microsecond with six to eight runs at once,
+against 8.1 in the CI of commit 74fae92 on its session's machine, which
+simulated an older comparator and fewer capacitor instances. To find a cheaper setting, the staircase deck of that commit at tt
+was cut to 160, 200 or 300 ns and run with one change at a time, each
+variant one ngspice run, up to eight at once (build/scratch, not kept).
+CPU seconds are ngspice's own; accepted and rejected time points and Newton
+iterations are from ``rusage all``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 300 ns, options
+     - CPU (s)
+     - Accepted / rejected points
+     - Iterations
+   * - reltol=3e-4 xtrtol=7 (sign-off)
+     - 552
+     - 9438 / 4003
+     - 54098
+   * - reltol=3e-4 method=gear
+     - 789
+     - 14015 / 6354
+     - 77875
+   * - reltol=3e-4 option klu
+     - 558
+     - 9467 / 4032
+     - 56285
+   * - reltol=3e-4 abstol=1e-10 vntol=1e-5
+     - 534
+     - 9455 / 4047
+     - 51995
+   * - reltol=5e-4
+     - 443
+     - 7419 / 2877
+     - 43084
+   * - reltol=1e-3
+     - 313
+     - 5049 / 1544
+     - 30362
+
+Device evaluation is 87 % of the time, at about 4 Newton iterations a time
+point, and the step falls to 10 to 30 ps through each conversion (45 points
+a nanosecond) against about 125 ps between conversions. itl4 at 5 or 30
+changed no count, so no point fails for iterations; the rejected points are
+truncation-error rejections. On 160 ns, the comparator of commit 9658af9 (65
+devices instead of 127, trim by MOS loads) took 167 s against 258 s, with
+3989 time points against 4750; the same run alone on the machine took 153 s,
+so eight runs at once cost only about 9 % more each.
+
+Raising the charge tolerance ``chgtol`` from its default 1e-14 C cut the time
+points most (chgtol=1e-13: 131 s against 258 s), so it was held to
+reltol=1e-4 on a 200 ns piece: the top-plate difference of each channel
+200 ps before the reference's first comparison of each conversion, nine
+conversions in all, and the codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 200 ns, options
+     - CPU (s)
+     - Largest sampled difference from reltol=1e-4 (mV)
+     - Codes
+   * - reltol=1e-4 (reference)
+     - 463
+     - 0
+     - 
+   * - reltol=3e-4 (sign-off)
+     - 300
+     - 0.49
+     - equal
+   * - reltol=3e-4 chgtol=3e-14
+     - 232
+     - 3.99
+     - equal
+   * - reltol=3e-4 chgtol=5e-14
+     - 188
+     - 3.47
+     - two differ by 1
+   * - reltol=3e-4 chgtol=1e-13
+     - 163
+     - 13.73
+     - two differ by 1
+   * - reltol=1e-4 chgtol=1e-13
+     - 224
+     - 2.54
+     - one differs by 1
+
+The charge tolerance sets the truncation error of the small device and node
+charges, and those carry the sampled value: every looser setting moved it by
+0.8 to 4.3 LSB, so none is used. The benches keep reltol=3e-4 with the default
+charge tolerance, and fewer devices and events in the slice are the lever
+that is left.

@@ -101,7 +101,9 @@ The project needs the `signoff` tool, installed on the machine. It runs every
 bench at the corners and mismatch samples that the specification's rows name,
 and holds each figure to its limit. Its last line is the verdict: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is on the pending list.
+is on the pending list. The sndr and testmode benches are not in CI's
+configuration (see Simulation cost), so their rows fail there as unmeasured
+and stay on the pending list.
 
 ## Simulation cost
 
@@ -110,20 +112,24 @@ setting that the Simulator settings document shows to agree with reltol=1e-4.
 A run whose trap time step collapses is repeated with gear, which costs about
 1.6 times as much; the staircase deck integrates with gear from the start.
 
-The cost of a slice run depends strongly on the machine and its load. The CI
-run of commit 74fae92, on the machine of its session, took 25 CPU-minutes for
-each sndr record and 80.5 minutes in all. On the machine of the next
-session, with eight or more runs at once, a record took 57 CPU-minutes before
-the comparator's trim and re-arm timer were added (commit 9658af9) and more
-than 73 after (commit 3438116, which adds 62 devices to each comparator and
-one capacitor instance to each DAC unit). At that rate the locked runs need
-about 1,200 to 1,400 CPU-minutes, so a whole CI run there takes more than
-two hours, over both the 60-minute target and CI's time limit. The pending
-list keeps this as ci_time.
+The cost of a slice run depends on the machine. On the 8-core, 2.0 GHz
+machine of this design's runs, a slice run takes 27 to 31 CPU-minutes a
+simulated microsecond with six to eight runs at once; the CI run of commit
+74fae92 took 8.1 on the machine of its session, with an older comparator and
+fewer capacitor instances. At this rate the locked runs need about 1,500
+CPU-minutes, and the sndr bench's nine 2.87 us records (about 750) and the
+test mode's four 3.11 us runs (about 350) alone need more than the 960
+CPU-minutes that a 120-minute CI run has on 8 cores. None of the looser
+settings in the Simulator settings document kept the sampled value within
+1 mV of reltol=1e-4, so the lever left is a slice with fewer devices and
+events.
 
-`make check` starts 13 runs at once (SIGNOFF_JOBS), so that the nine sndr
-records and the four test-mode runs share the cores from the start instead
-of queueing in two waves behind each other.
+CI therefore runs every bench but those two, one run a core
+(SIGNOFF_JOBS=8). The sndr and testmode benches run from
+`bench/sweeps/sweeps.toml`, with the same cells and setting: `make sweeps`
+runs them at the corners and samples that their rows name, and `make sndr`
+runs the tt record alone. Their rows stand on the pending list with the
+figures of their last runs.
 
 ## Use
 
@@ -134,12 +140,16 @@ make sndr     # the main job: SNDR of the slice at typical, with its spectrum as
 make check    # every check that CI runs: build, signoff run, the tests, the pending list
 ```
 
+`make sweeps` runs the sndr and testmode rows, which CI leaves out (see
+Simulation cost): thirteen runs, about 1,100 CPU-minutes on an 8-core
+machine like the one of this design's runs.
+
 `make test` runs the unit tests of the measurement code alone, and
 `make build` netlists the cells and builds the co-simulated logic. While you
 design, `signoff sim signoff/taisamp.toml BENCH --corner tt` runs one slice
-bench at one corner, and `make block BENCH=comparator_trim CORNER=ss_cold`
-runs one block bench of `bench/blocks` at one corner. Besides the locked
-corners, the block configuration has four crossed corners: ss devices at
+bench at one corner (`bench/sweeps/sweeps.toml` for sndr and testmode), and
+`make block BENCH=comparator_trim CORNER=ss_cold` runs one block bench of
+`bench/blocks` at one corner. Besides the locked corners, the block configuration has four crossed corners: ss devices at
 1.32 V and -40 C (ss_cold_high), ff devices at 1.08 V and 85 C (ff_hot_low),
 and each of those with the passives of the opposite corner
 (ff_slow_passives, ss_fast_passives). `make sndr-accuracy` runs the sndr
