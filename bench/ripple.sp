@@ -1,6 +1,10 @@
 taisamp supply ripple
 .include $ROOT/bench/common/slice.inc
 
+* integrate with gear: trap stopped the staircase at ff_cold, and the test
+* mode at tt and ff_cold, with a time step that collapsed to 6e-22 s
+.option method=gear
+
 * 30 mVpp at 3.125 MHz on the supply and a full-range input near Nyquist,
 * both coherent with a 64-point record (bins 4 and 31), trims at zero
 .param ripple_amplitude=15m
