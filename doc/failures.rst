@@ -279,3 +279,21 @@ Codes read during reset
    With both phases low in reset, the post scripts met a clock edge at which
    neither channel owned dout and stopped. Codes are now read from reset
    release on.
+
+Time steps that collapse during slow decisions (not fixed)
+   With the comparator that trims in the voltage domain and re-arms on a
+   timer, trap stopped the test-mode run at tt 90.7 ns into its run and at
+   ff_cold 168.6 ns into it, and the sndr record at ff_cold with mismatch
+   sample 2 86.1 ns into it; gear then stopped that record too, 568.5 ns into
+   it, each with a time step of 6e-22 s. In the run at tt, saved whole up to
+   the stop, channel A's comparator was resolving slowly late in a
+   conversion: both latch nodes near 0.5 V, both outputs between 0.35 and
+   0.55 V, and the re-arm timer's node rising 0.2 V over the last three time
+   points, with the outputs at the 0.6 V threshold of the logic's input
+   bridges. The same run went on to 200 ns with either of two changes to
+   those bridges: a 20 ps delay in place of 1 ps, or an unknown band from
+   0.45 to 0.55 vdd in place of one threshold. The ripple and test-mode decks
+   now integrate with gear, as the staircase does, but gear stopped the
+   ripple run at ff_cold and the record at ff_cold sample 2 too. Neither
+   bridge change is in the benches yet, because every slice figure has to be
+   run again with it, and the item is on the pending list.
