@@ -201,6 +201,26 @@ which part brings it, and the case stands on the pending list.
      - a design review cannot follow the circuits
      - Redraw each leaf as a wired diagram with its netlist unchanged.
      - netgen against the netlist before the redraw, not done yet (pending).
+   * - DR24
+     - The locked runs need about 1,500 CPU-minutes on an 8-core 2.0 GHz
+       machine, and the sndr and testmode benches alone about 1,100, against
+       960 in a 120-minute CI run; no looser simulator setting keeps the
+       sampled value within 1 mV.
+     - CI cannot finish, so nothing lands
+     - The sndr and testmode benches run outside CI (``make sweeps``), with
+       their rows on the pending list; a slice with fewer devices and events
+       is the fix still to be made.
+     - The Simulator settings document (the cost study) and the CI run's
+       wall time in the README.
+   * - DR25
+     - A slow comparator decision, with both outputs at the 0.6 V threshold
+       of the logic's input bridges, stops a run with a collapsed time step,
+       under gear too.
+     - supply_spur and sndr_corners have no figure at ff_cold
+     - A bridge delay of 20 ps let the stopped test-mode run at tt and
+       ripple run at ff_cold go on, and so did an unknown band from 0.45 to
+       0.55 vdd on the first; not yet in the benches.
+     - Pending (slow_decision_collapse).
    * - R1
      - The flow's set_max_delay from outp and outn to the DAC controls matches
        no path, because the logic stores decisions on registers clocked by

@@ -292,7 +292,9 @@ Time steps that collapse during slow decisions (not fixed)
    points, with the outputs at the 0.6 V threshold of the logic's input
    bridges. The same run went on to 200 ns with either of two changes to
    those bridges: a 20 ps delay in place of 1 ps, or an unknown band from
-   0.45 to 0.55 vdd in place of one threshold. The ripple and test-mode decks
+   0.45 to 0.55 vdd in place of one threshold. With the 20 ps delay the
+   ripple run at ff_cold, which gear had stopped 106 ns into it, went on to
+   250 ns, where that trial ended. The ripple and test-mode decks
    now integrate with gear, as the staircase does, but gear stopped the
    ripple run at ff_cold and the record at ff_cold sample 2 too. Neither
    bridge change is in the benches yet, because every slice figure has to be
