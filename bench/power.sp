@@ -11,14 +11,15 @@ vin_n in_n 0 sin(0.6 -0.2 {signal_frequency})
 .control
 set num_threads=1
 save vsupply#branch vrefp_src#branch vrefn_src#branch vvcm_src#branch
-tran 0.1n 1000n 0 0.5n
+tran 0.1n 700n 0 0.5n
 rusage time
 
-* average each source's power over whole conversions after start-up
-meas tran supply_current avg vsupply#branch from=200n to=1000n
-meas tran refp_current avg vrefp_src#branch from=200n to=1000n
-meas tran refn_current avg vrefn_src#branch from=200n to=1000n
-meas tran vcm_current avg vvcm_src#branch from=200n to=1000n
+* average each source's power over 32 whole periods after start-up: reset
+* is released at 15 ns, and the first conversions end by 60 ns
+meas tran supply_current avg vsupply#branch from=60n to=700n
+meas tran refp_current avg vrefp_src#branch from=60n to=700n
+meas tran refn_current avg vrefn_src#branch from=60n to=700n
+meas tran vcm_current avg vvcm_src#branch from=60n to=700n
 let supply_mw = -1e3 * supply_current * $&vddc
 let reference_mw = -1e3 * (refp_current * $&vrefpc + refn_current * $&vrefnc + vcm_current * $&vcmc)
 let analog_mw = supply_mw + reference_mw

@@ -5,10 +5,12 @@ taisamp supply ripple
 * mode at tt and ff_cold, with a time step that collapsed to 6e-22 s
 .option method=gear
 
-* 30 mVpp at 3.125 MHz on the supply and a full-range input near Nyquist,
-* both coherent with a 64-point record (bins 4 and 31), trims at zero
+* 30 mVpp at 3.125 MHz on the supply and a full-range input at 20.3 MHz,
+* both coherent with a 32-point record (bins 2 and 13), trims at zero;
+* 32 points hold two ripple periods, the shortest record the row allows,
+* and bin 13's harmonics (6, 7, 12, 1) miss the ripple's bin
 .param ripple_amplitude=15m
-.param signal_frequency={31/64*50meg}
+.param signal_frequency={13/32*50meg}
 vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
 vtm tm_src 0 dc 0
 vin_p in_p 0 sin(0.6 0.2 {signal_frequency})
@@ -17,7 +19,7 @@ vin_n in_n 0 sin(0.6 -0.2 {signal_frequency})
 .control
 set num_threads=1
 save clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 0.1n 1450n 0 0.5n
+tran 0.1n 810n 0 0.5n
 rusage time
 wrdata ripple.txt clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc

@@ -9,14 +9,14 @@ from measure.spectrum import analyse
 RESET_RELEASE = 15e-9
 
 PERIOD = 20e-9
-RECORD = 64
-SIGNAL_BIN = 31
-RIPPLE_BIN = 4
+RECORD = 32
+SIGNAL_BIN = 13
+RIPPLE_BIN = 2
 FIRST_SAMPLE = 120e-9
 
 
 def figures(records):
-    """Spectrum of the 64-code record that starts at 120 ns."""
+    """Spectrum of the 32-code record that starts at 120 ns."""
     codes = [code for _, _, code in record(records, FIRST_SAMPLE, RECORD, PERIOD)]
     return analyse(codes, SIGNAL_BIN)
 

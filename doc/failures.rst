@@ -151,7 +151,12 @@ Trim step fell with the slice's common mode
    block runs the step is 0.97 to 0.98 mV at tt and 0.94 to 0.95 mV at
    ss_cold, with a range of at least -15.1/+14.2 mV, from 0.45 to 0.60 V.
    The shift is removed when start falls, before the DAC samples, and its
-   residue on the top plate is 0.01 mV at most.
+   residue on the top plate is 0.01 mV at most. With the inputs at the
+   staircase's common mode (comparator_trim_codes block runs, each code's
+   threshold by bisection), every step from code -16 to +15 lies between
+   0.973 and 0.979 mV at tt (0.538 V), the -1 to 0 carry among them, and the
+   range is -15.6/+14.6 mV at tt, -15.2/+14.2 mV at ss_hot (0.553 V) and
+   -16.0/+15.0 mV at ff_cold (0.518 V).
 
 Trim gates delayed the first comparison by 1 ns at ss_cold
    The start-bar node drove 11 trim drivers through a 1 um inverter, so at
@@ -170,6 +175,18 @@ The re-arm did not wait for the DAC
    every locked corner (comparator_dac_window block runs). At ss devices with
    fast passives at 1.32 V the timer is too short (6.5 mV left), and the
    item is on the pending list.
+
+The re-arm timer too short for the slice at ss_cold
+   The block run checks the MSB step alone, from ideal references; in the
+   slice the staircase at ss_cold gave -0.168 ns of settling margin (bit 3)
+   and, with the 20 ps input bridges, -0.048 ns (bit 4 of channel B): the
+   timer re-armed the comparator 0.51 ns after its reset, and a two-bit step
+   of 14 LSB, which starts logic_ns after the decision, then had about
+   0.44 ns, with a tail of 50 to 70 ps. A longer timer resistor (52 to 76 um,
+   re-arm 0.51 to 0.78 ns at ss_cold in the block run, 0.61 ns at 64 um) gives
+   +0.248 ns at ss_cold (bit 6) in the slice's staircase, with 15.6 ns
+   a conversion against the 16.3 ns target (scratch staircase run at ss_cold
+   of the working tree before commit).
 
 Noise rose to 0.46 mV
    Removing the trim's MOS capacitors from the integration nodes shortened
@@ -280,7 +297,7 @@ Codes read during reset
    neither channel owned dout and stopped. Codes are now read from reset
    release on.
 
-Time steps that collapse during slow decisions (not fixed)
+Time steps that collapse during slow decisions
    With the comparator that trims in the voltage domain and re-arms on a
    timer, trap stopped the test-mode run at tt 90.7 ns into its run and at
    ff_cold 168.6 ns into it, and the sndr record at ff_cold with mismatch
@@ -296,6 +313,8 @@ Time steps that collapse during slow decisions (not fixed)
    ripple run at ff_cold, which gear had stopped 106 ns into it, went on to
    250 ns, where that trial ended. The ripple and test-mode decks
    now integrate with gear, as the staircase does, but gear stopped the
-   ripple run at ff_cold and the record at ff_cold sample 2 too. Neither
-   bridge change is in the benches yet, because every slice figure has to be
-   run again with it, and the item is on the pending list.
+   ripple run at ff_cold and the record at ff_cold sample 2 too. The
+   logic's input bridges now switch 20 ps after the threshold, and the
+   logic's delay is 20 ps shorter, so a decision still reaches the DAC
+   logic_ns after it. With that change alone the ripple run at ff_cold ran
+   to its end (-53.1 dBFS, 1819 CPU-seconds).

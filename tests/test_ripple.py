@@ -20,8 +20,8 @@ def test_bins_match_the_deck():
     assert ripple * RECORD * PERIOD == pytest.approx(RIPPLE_BIN)
 
 
-def records(ripple_codes=0.8, count=80):
-    """Codes of a 0.4 V sine at bin 31 and a supply tone at bin 4 from 0 ns,
+def records(ripple_codes=0.8, count=48):
+    """Codes of a 0.4 V sine at bin 13 and a supply tone at bin 2 from 0 ns,
     with a start-up code of 0 at 100 ns, just before the record."""
     signal = SIGNAL_BIN / RECORD / PERIOD
     tone = RIPPLE_BIN / RECORD / PERIOD
@@ -34,7 +34,7 @@ def records(ripple_codes=0.8, count=80):
 
 
 def test_ripple_tone_is_the_spur_at_its_level():
-    print("ripple: a tone of 0.8 codes at bin 4")
+    print("ripple: a tone of 0.8 codes at bin 2")
     result = figures(records())
     assert result["spur_bin"] == RIPPLE_BIN
     assert result["spur_dbfs"] == pytest.approx(20 * math.log10(0.8 / 128), abs=0.01)
@@ -49,7 +49,7 @@ def test_record_starts_at_its_first_sample():
 
 def test_short_record_fails():
     with pytest.raises(WaveError, match="needed"):
-        figures(records(count=60))
+        figures(records(count=36))
 
 
 def test_missing_output_fails(tmp_path, monkeypatch, capsys):
