@@ -1,6 +1,10 @@
 taisamp power
 .include $ROOT/bench/common/slice.inc
 
+* integrate with gear: trap stopped this run at tt 374 ns into it with a
+* time step that collapsed to 6e-22 s
+.option method=gear
+
 * converting the SNDR input
 .param signal_frequency={61/128*50meg}
 vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})

@@ -1,9 +1,7 @@
 taisamp startup
 .include $ROOT/bench/common/slice.inc
 
-* supply ramps in 100 ns, reset released at 150 ns, a fixed input; the run
-* ends at 400 ns, 20 samples after release, the most that the row allows
-* (4) and the 6 settled codes a channel that its reference takes, with room
+* supply ramps in 100 ns, reset released at 150 ns, a fixed input
 .param supply_start=0 supply_ramp=100n
 .param startup_level=0.2
 vrst rst_src 0 pwl(0 0 150n 0 150.1n {vdd})
@@ -14,7 +12,7 @@ vin_n in_n 0 dc {0.6-startup_level/2}
 .control
 set num_threads=1
 save clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 0.1n 400n 0 0.5n
+tran 0.1n 500n 0 0.5n
 rusage time
 wrdata startup.txt clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc

@@ -186,7 +186,10 @@ The re-arm timer too short for the slice at ss_cold
    re-arm 0.51 to 0.78 ns at ss_cold in the block run, 0.61 ns at 64 um) gives
    +0.248 ns at ss_cold (bit 6) in the slice's staircase, with 15.6 ns
    a conversion against the 16.3 ns target (scratch staircase run at ss_cold
-   of the working tree before commit).
+   of the working tree before commit). The longer timer also mends the
+   crossed corner of ss devices with fast passives at 1.32 V and -40 C:
+   0.06 mV from the level and 0.16 ns of margin in the block run, where the
+   shorter timer left 6.5 mV.
 
 Noise rose to 0.46 mV
    Removing the trim's MOS capacitors from the integration nodes shortened
@@ -297,7 +300,7 @@ Codes read during reset
    neither channel owned dout and stopped. Codes are now read from reset
    release on.
 
-Time steps that collapse during slow decisions
+Time steps that collapse during slow decisions (not fixed)
    With the comparator that trims in the voltage domain and re-arms on a
    timer, trap stopped the test-mode run at tt 90.7 ns into its run and at
    ff_cold 168.6 ns into it, and the sndr record at ff_cold with mismatch
@@ -317,4 +320,13 @@ Time steps that collapse during slow decisions
    logic's input bridges now switch 20 ps after the threshold, and the
    logic's delay is 20 ps shorter, so a decision still reaches the DAC
    logic_ns after it. With that change alone the ripple run at ff_cold ran
-   to its end (-53.1 dBFS, 1819 CPU-seconds).
+   to its end (-53.1 dBFS, 1819 CPU-seconds), and so did the test mode at tt
+   (1 code). After the re-arm timer was lengthened, gear stopped the ripple
+   run at ff_cold 404 ns into it and trap the power run at tt 374 ns into it
+   (CI run of commit 426902a), so the 20 ps delay moves the stops rather than
+   removing them. On the ripple deck cut to 420 ns the stop recurs at the
+   same instant; an unknown band from 0.45 to 0.55 vdd stops it at 64 ns,
+   and a 100 ps bridge delay with the logic 100 ps shorter (825
+   CPU-seconds) and reltol=1e-4 (1224) both run it through. The power deck
+   now integrates with gear; the 100 ps delay needs every slice figure run
+   again, and the item stays on the pending list.

@@ -184,7 +184,7 @@ Simulation cost).
 | Bench | Rows | What it does |
 |---|---|---|
 | staircase | convert_typical, convert_corners | 32 DC levels and one beyond each end, alternating channels; prints max_error_lsb (failed when the fitted gain is not within 25 % of nominal or an end code is missing), conversion_ns, the top-plate common mode at the first comparison and the least settling margin |
-| startup | startup | supply ramp over 100 ns, reset released at 150 ns, fixed input, 20 samples after release; prints the first sample from which every code of both channels lies within 2 codes of the input's code, and each channel's first code against it |
+| startup | startup | supply ramp over 100 ns, reset released at 150 ns, fixed input; prints the first sample from which every code of both channels lies within 2 codes of the input's code, and each channel's first code against it |
 | sndr | sndr_typical, sndr_corners | one transient: the test-mode trim search, paused between trials to set the trim pins, then a coherent 128-point record at bin 61 from two samples after test mode is left; prints each channel's gain and offset from a sine fit, and gear_runs |
 | ripple | supply_spur | 30 mVpp at 3.125 MHz on vdd with a full-range input at 20.3 MHz, 32-point record (two ripple periods) |
 | noise | thermal_noise | .noise on the comparator in its integration phase, T_int from a transient, kT/C of the DAC |
