@@ -122,10 +122,11 @@ which part brings it, and the case stands on the pending list.
      - risks the convert and sndr rows at the slow and fast corners
      - The margin is taken against the settled level fitted to the step's
        tail. The bench's control drivers are sized to each control's load,
-       and the comparator's re-arm waits on a timer started by its decision.
+       and the comparator's re-arm waits on a timer started by its decision,
+       0.78 ns at ss_cold, long enough for the slice's two-bit steps.
      - ``tests/test_settling.py`` (a 2 ns step must give a negative margin);
-       staircase at every corner; comparator_dac_window block runs. The
-       crossed corner with ss devices and fast passives is pending.
+       staircase at every corner (0.14 ns least, at ss_hot and ff_cold);
+       comparator_dac_window block runs, the crossed corners among them.
    * - DR14
      - The comparator decides at a top-plate common mode of 0.50 to 0.55 V,
        where its capacitive trim reached only -6.5/+6.1 mV at ss_cold and
@@ -133,9 +134,12 @@ which part brings it, and the case stands on the pending list.
      - risks offset_trimmed and sndr at ss_cold
      - The staircase prints the common mode at the first comparison. The
        trim works in the voltage domain (capacitor ratio times vdd), and the
-       offset and noise benches run at 0.50 V.
+       offset and noise benches run at each corner's common mode from the
+       staircase (0.518 to 0.553 V).
      - comparator_trim block runs from 0.45 to 0.60 V at every locked corner;
-       the step at every code is pending.
+       comparator_trim_codes block runs: 0.973 to 0.979 mV a step at every
+       code at tt, ranges of at least -15.2/+14.2 mV at tt, ss_hot and
+       ff_cold.
    * - DR15
      - Each channel's start-up codes were compared with its own median, so a
        stuck channel gave a first good sample of 0.
@@ -208,8 +212,10 @@ which part brings it, and the case stands on the pending list.
        sampled value within 1 mV.
      - CI cannot finish, so nothing lands
      - The sndr and testmode benches run outside CI (``make sweeps``), with
-       their rows on the pending list; a slice with fewer devices and events
-       is the fix still to be made.
+       their rows on the pending list, and the ripple and power runs are as
+       short as their rows allow; a whole CI run takes 79 minutes on that
+       machine. A slice with fewer devices and events is the fix still to be
+       made.
      - The Simulator settings document (the cost study) and the CI run's
        wall time in the README.
    * - DR25
@@ -217,9 +223,11 @@ which part brings it, and the case stands on the pending list.
        of the logic's input bridges, stops a run with a collapsed time step,
        under gear too.
      - supply_spur and sndr_corners have no figure at ff_cold
-     - A bridge delay of 20 ps let the stopped test-mode run at tt and
-       ripple run at ff_cold go on, and so did an unknown band from 0.45 to
-       0.55 vdd on the first; not yet in the benches.
+     - The benches' input bridges switch 20 ps after the threshold, which let
+       the stopped test-mode run at tt and ripple run at ff_cold go on, but
+       with the longer re-arm timer the ripple run at ff_cold and the power
+       run at tt stopped elsewhere. A 100 ps delay and reltol=1e-4 each ran
+       the ripple stop through on a 420 ns cut; neither is in the benches yet.
      - Pending (slow_decision_collapse).
    * - R1
      - The flow's set_max_delay from outp and outn to the DAC controls matches

@@ -327,6 +327,11 @@ Time steps that collapse during slow decisions (not fixed)
    removing them. On the ripple deck cut to 420 ns the stop recurs at the
    same instant; an unknown band from 0.45 to 0.55 vdd stops it at 64 ns,
    and a 100 ps bridge delay with the logic 100 ps shorter (825
-   CPU-seconds) and reltol=1e-4 (1224) both run it through. The power deck
-   now integrates with gear; the 100 ps delay needs every slice figure run
-   again, and the item stays on the pending list.
+   CPU-seconds) and reltol=1e-4 (1224) both run it through. With the
+   100 ps delay the whole ripple run at ff_cold ran through (-52.7 dBFS),
+   but gear stopped the power run at tt 185 ns into it, so a longer delay
+   is no cure either. The power deck now integrates with gear and runs
+   through with the 20 ps bridges; trap stopped the start-up run at ff_cold
+   with the planted phase fault 348 ns into it (CI run of commit 9a05483).
+   The cause is still to be found; reltol=1e-4, at about 1.5 times the CPU,
+   is the lead left, and the item stays on the pending list.

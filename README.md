@@ -52,48 +52,46 @@ from a falling clk edge, or channel B's first window is short.
 
 ## Results
 
-Figures come from the transistor schematic. The runs of this design are
-**wave**, the first eight sndr records of a whole `make check` of commit
-3438116 in a fresh clone, read from their run folders after that run was
-stopped (it could not have finished within CI's limit on that machine, see
-Simulation cost); **ver**, `signoff sim signoff/taisamp.toml staircase startup
-offset power noise` on commit 61f9373 at the corners and samples that the
-rows name; and **accuracy**, the tt pair of `make sndr-accuracy` on commit
-9658af9. Earlier figures are from the CI run of commit 74fae92.
+Figures come from the transistor schematic. The runs are **ci1**, the whole
+`.ci/run` of commit 426902a in a fresh clone (staircase, ripple and noise;
+its start-up runs were too short and it ended SIGNOFF FAIL), and **ci2**, the
+whole `.ci/run` of commit 9a05483 in a fresh clone (start-up and power, and
+the spec check, which ended OPEN; it ended FAIL on the planted fault, whose
+start-up run at ff_cold stopped with a collapsed time step). Both have the
+same comparator and benches for the rows that they give here. **scratch**
+runs are one bench at one corner on the working tree of commit 9a05483
+(`signoff sim`); **wave** is the sndr records of commit 3438116, whose
+comparator had a shorter re-arm timer and 1 ps input bridges.
 
 | Row | Limit | Figure | Corners and samples | Run |
 |---|---|---|---|---|
-| convert_typical | at most 1 LSB | 0.52 LSB | tt | ver |
-| convert_corners | at most 1.5 LSB | 0.53 LSB worst (ff_cold; 0.52 at tt, 0.44 at ss_hot and ss_cold) | every corner | ver |
-| startup | at most 4 samples | 0, and each channel's first code exactly the input's | every corner | ver |
-| sndr_typical | at least 45 dB | 51.05 dB | tt | wave |
-| sndr_corners | at least 43.5 dB | 49.09 dB worst (ss_hot sample 1); tt 50.05 and 50.54, ss_hot 49.09 and 49.85, ss_cold 50.03 and 49.64 dB | tt, ss_hot, ss_cold with 2 samples; ff_cold not run on this design | wave |
-| supply_spur | at most -45 dBFS | -53.8 dBFS (worst, ss_cold), before this design | every corner | CI of 74fae92 |
-| thermal_noise | at most 0.9 mV | 0.47 mV (kT/C from the DAC schematic) | ss_hot | ver |
-| offset_sigma_a | at most 4 mV | 2.7 mV | tt, 16 samples | ver |
-| offset_sigma_b | at most 4 mV | 2.3 mV | tt, 16 samples | ver |
-| offset_trimmed | at most 0.6 mV | 0.42 mV (worst sample) | tt, 16 samples | ver |
-| testmode_code | at most 1 code | 1 code at ff_cold, 0 elsewhere, before this design | every corner | CI of 74fae92 |
-| power | at most 1.5 mW | 0.25 mW analog before this design, not yet rerun; logic not yet measured | tt | CI of 74fae92 |
+| convert_typical | at most 1 LSB | 0.52 LSB | tt | ci1 |
+| convert_corners | at most 1.5 LSB | 0.52 LSB worst (tt; 0.51 at ff_cold, 0.44 at ss_hot and ss_cold) | every corner | ci1 |
+| startup | at most 4 samples | 0, and each channel's first code exactly the input's | every corner | ci2 |
+| sndr_typical | at least 45 dB | 51.05 dB on the earlier comparator; not run on this one | tt | wave |
+| sndr_corners | at least 43.5 dB | 49.09 dB worst on the earlier comparator (ss_hot sample 1); ff_cold stopped; not run on this one | tt, ss_hot, ss_cold with 2 samples | wave |
+| supply_spur | at most -45 dBFS | -54.5 dBFS worst (ss_hot; -58.2 at tt, -56.5 at ss_cold); ff_cold stopped at 404 ns | every corner | ci1 |
+| thermal_noise | at most 0.9 mV | 0.47 mV (kT/C from the DAC schematic) | ss_hot | ci1 |
+| offset_sigma_a, offset_sigma_b, offset_trimmed | 4, 4 and 0.6 mV | sigma 2.69 mV (A) and 2.34 mV (B); trimmed 0.42 mV worst sample (0.13 to 0.42) | tt, 16 samples | scratch (`signoff sim signoff/taisamp.toml offset noise`) |
+| testmode_code | at most 1 code | 1 code at tt with the shorter re-arm timer; other corners not run on this design | tt | scratch |
+| power | at most 1.5 mW | 0.357 mW analog (0.340 supply, 0.017 references); logic not yet measured | tt | ci2 |
 | model_match, model_noise | | not built yet | | |
 | logic_bench, logic_reset, flow rows | | not built yet | | |
 
-The sndr bench prints its error terms. The largest is the fs/2 tone of the
-channels' trimmed offsets (-57.2 dBFS at ss_hot sample 1, -59.0 dBFS at tt
-sample 1); the third harmonic lies at -63 to -82 dBFS and the channels' gains
-agree within 0.11 %. On the tt record the sign-off setting (reltol=3e-4) and
-reltol=1e-4 gave 50.36 and 50.34 dB (accuracy). An ideal 8-bit quantizer on
-the same record gives 49.1 to 50.5 dB, depending on the sub-LSB phase and
-offset, so the records are limited by quantization.
+The staircase also prints the conversion time (13.7 ns at tt, 16.4 ns at
+ss_hot, 15.6 ns at ss_cold, 12.1 ns at ff_cold, against 18 ns), the
+top-plate common mode at the first comparison (529 to 535 mV at tt, 545 to
+559 mV at the slow corners, 512 to 520 mV at ff_cold) and the least settling
+margin against the settled level (0.52 ns at tt, 0.14 ns at ss_hot, 0.25 ns
+at ss_cold, 0.14 ns at ff_cold, against 0.1 ns), all from ci1. The
+full-scale range is 0.810 Vpp at tt (316 codes a volt), so the 0.8 Vpp input
+sits at -0.1 dBFS, and the pending list asks for a wider reference span.
 
-The staircase also prints the conversion time (11.4 ns at tt, 14.8 ns at
-ss_hot, 14.1 ns at ss_cold, 9.7 ns at ff_cold, against 18 ns), the top-plate common mode at the
-first comparison (529 to 535 mV at tt, 545 to 559 mV at the slow corners, 512 to 520 mV at
-ff_cold) and
-the settling margin, which the pending list keeps. The full-scale range is
-0.810 Vpp at tt (316 codes a volt), so the 0.8 Vpp input sits at -0.1 dBFS,
-and the pending list asks for a wider reference span. Rows not yet met, and parts
-not yet built, are listed in `signoff/pending`, which CI prints.
+On the earlier comparator the sndr bench's largest error term was the fs/2
+tone of the channels' trimmed offsets (-57.2 dBFS at ss_hot sample 1); the
+tt record agreed within 0.02 dB between reltol=3e-4 and 1e-4 (commit
+9658af9). Rows not yet met, and parts not yet built, are listed in
+`signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -109,24 +107,29 @@ and stay on the pending list.
 
 Every run is one ngspice thread at reltol=3e-4, the setting that the
 Simulator settings document shows to agree with reltol=1e-4. The staircase,
-ripple and test-mode decks integrate with gear, which costs about 1.6 times
-as much as trap; the command benches integrate with trap and repeat with gear
-a simulation whose trap time step collapses.
+ripple, power and test-mode decks integrate with gear, which costs about 1.6
+times as much as trap; the command benches integrate with trap and repeat
+with gear a simulation whose trap time step collapses.
 
 The cost of a slice run depends on the machine. On the 8-core, 2.0 GHz
-machine of this design's runs, a slice run takes 27 to 31 CPU-minutes a
-simulated microsecond with six to eight runs at once; the CI run of commit
-74fae92 took 8.1 on the machine of its session, with an older comparator and
-fewer capacitor instances. At this rate the locked runs need about 1,500
-CPU-minutes, and the sndr bench's nine 2.87 us records (about 750) and the
-test mode's four 3.11 us runs (about 350) alone need more than the 960
-CPU-minutes that a 120-minute CI run has on 8 cores. None of the looser
-settings in the Simulator settings document kept the sampled value within
-1 mV of reltol=1e-4, so the lever left is a slice with fewer devices and
-events.
+machine of this design's runs, a converting slice run takes 1.9 to 2.3
+seconds of analysis a simulated nanosecond (31 to 39 minutes a microsecond)
+with eight runs at once (Benches); the CI
+run of commit 74fae92 took about a quarter of that on the machine of its
+session, with an older comparator and fewer capacitor instances. At this
+rate the sndr bench's nine 2.87 us records and the test mode's four 3.11 us
+runs need about 1,100 CPU-minutes, more than the 960 that a 120-minute CI
+run has on 8 cores. None of the looser settings in the Simulator settings
+document kept the sampled value within 1 mV of reltol=1e-4, so the lever
+left is a slice with fewer devices and events.
 
 CI therefore runs every bench but those two, one run a core
-(SIGNOFF_JOBS=8). The sndr and testmode benches run from
+(SIGNOFF_JOBS=8), and each run no longer than its row needs: the ripple
+record holds 32 codes (two ripple periods) and the power run averages 32
+periods. The whole `.ci/run` of commit 9a05483 took 79 minutes in a fresh
+clone on that machine (70 in the spec check, whose last run was the power
+bench, and 9 in the planted fault's four start-up runs), above the 60
+minutes aimed at. The sndr and testmode benches run from
 `bench/sweeps/sweeps.toml`, with the same cells and setting: `make sweeps`
 runs them at the corners and samples that their rows name, and `make sndr`
 runs the tt record alone. Their rows stand on the pending list with the
@@ -160,26 +163,24 @@ the sign-off setting and at reltol=1e-4, and compares the two.
 ## Benches
 
 Each bench is a plain ngspice deck in `bench/` (with a post script where it
-needs one) or a Python command bench. The table gives the runs, simulated time
-and CPU seconds (ngspice's own analysis time) of each bench in the CI run of
-commit 74fae92, made by `bench/bench_times.py` from its run folder. Since
-then the staircase integrates with gear, about 1.6 times its CPU time. The
-noise bench runs three short .noise and transient decks in a few seconds. No
-whole CI run of the current design has finished yet. On the 8-core machine
-that made this design's runs, each run took more than twice as long (see
-Simulation cost).
+needs one) or a Python command bench. The table gives the runs, the
+simulated time that they ran and the seconds of analysis that ngspice
+reports for them (`rusage`; with one run a core, close to CPU seconds), from
+the CI runs of commits 426902a (ci1) and 9a05483 (ci2) on the 8-core
+machine of this design's runs, read with `bench/bench_times.py` from their
+run folders and from each run's log. The ripple runs include the one at
+ff_cold that stopped 404 ns into its 810 ns. The noise bench runs three
+short decks in 16 CPU-seconds, and the planted fault reruns the four
+start-up runs (551 s of wall time in ci2).
 
-| Bench | Runs | Simulated (us) | CPU (s) | CPU-min per us |
-|---|---|---|---|---|
-| noise | 1 | 0.00 | 0 | - |
-| offset | 16 | 3.14 | 1653 | 8.8 |
-| power | 1 | 1.00 | 426 | 7.1 |
-| ripple | 4 | 5.80 | 2871 | 8.2 |
-| sndr | 9 | 27.54 | 13592 | 8.2 |
-| staircase | 4 | 3.32 | 1277 | 6.4 |
-| startup | 4 | 2.00 | 702 | 5.9 |
-| testmode | 4 | 12.44 | 6316 | 8.5 |
-| all | 43 | 55.24 | 26837 | 8.1 |
+| Bench | Runs | Simulated (us) | Analysis (s) | s per ns | Run |
+|---|---|---|---|---|---|
+| offset | 16 | 3.14 | 5906 | 1.9 | ci1 |
+| power | 1 | 0.70 | 1426 | 2.0 | ci2 |
+| ripple | 4 | 2.83 | 6505 | 2.3 | ci1 |
+| staircase | 4 | 3.32 | 7699 | 2.3 | ci1 |
+| startup | 4 | 2.00 | 2262 | 1.1 | ci2 |
+| all | 29 | 11.99 | 23798 | 2.0 | |
 
 | Bench | Rows | What it does |
 |---|---|---|
