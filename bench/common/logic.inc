@@ -1,13 +1,14 @@
 * taisamp logic, co-simulated
 
-* bridge into the logic; 20 ps lets the solver pass a slow decision that
-* sits at the threshold (a 1 ps bridge collapsed the time step there)
+* bridge into the logic; 20 ps in place of 1 ps moved, but did not remove,
+* the time steps that collapse on a slow decision at the threshold
+.param bridge_delay=20p
 aadc [rst_n clk phi_a phi_b outp_a outn_a outp_b outn_b]
 + [d_rst_n d_clk d_phi_a d_phi_b d_outp_a d_outn_a d_outp_b d_outn_b] logic_adc
-.model logic_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20e-12 fall_delay=20e-12)
+.model logic_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={bridge_delay} fall_delay={bridge_delay})
 
-* logic with the corner's delay less the input bridge's 20 ps; its ports
-* come dout first, then the inverted controls
+* logic with the corner's delay less the input bridge's; its ports come
+* dout first, then the inverted controls
 acosim [d_rst_n d_clk d_phi_a d_phi_b d_outp_a d_outn_a d_outp_b d_outn_b]
 + [d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 +  dn_stop_a dn_stop_b
@@ -15,7 +16,7 @@ acosim [d_rst_n d_clk d_phi_a d_phi_b d_outp_a d_outn_a d_outp_b d_outn_b]
 +  dn_clr_a6 dn_clr_a5 dn_clr_a4 dn_clr_a3 dn_clr_a2 dn_clr_a1 dn_clr_a0
 +  dn_set_b6 dn_set_b5 dn_set_b4 dn_set_b3 dn_set_b2 dn_set_b1 dn_set_b0
 +  dn_clr_b6 dn_clr_b5 dn_clr_b4 dn_clr_b3 dn_clr_b2 dn_clr_b1 dn_clr_b0] logic_model
-.model logic_model d_cosim(simulation="$ROOT/build/cosim/taisamp_cosim.so" delay={logic_ns*1e-9-20e-12})
+.model logic_model d_cosim(simulation="$ROOT/build/cosim/taisamp_cosim.so" delay={logic_ns*1e-9-bridge_delay})
 
 * bridge out of the logic with 50 ps edges
 adac [dn_stop_a dn_stop_b
