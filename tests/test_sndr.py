@@ -119,3 +119,38 @@ def test_trial_window_past_the_pause_fails():
     waves = trial_waves({"a": 81.3e-9, "b": 98.5e-9}, {"a": True, "b": True})
     with pytest.raises(WaveError, match="past the pause"):
         sndr.decisions_after(waves, 1.2, 50e-9, 100e-9)
+
+
+def collapsing_search(collapses):
+    """A search whose first COLLAPSES settings collapse; logs what it ran."""
+    from measure.tester import Collapsed
+    tried = []
+
+    def search(env, gear, fine):
+        tried.append((gear, fine))
+        if len(tried) <= collapses:
+            raise Collapsed("time step collapsed at 400 ns")
+        return (1, -2), {"time": []}
+    return tried, search
+
+
+@pytest.mark.parametrize("collapses, fine_runs", [(0, 0), (1, 1), (2, 2)])
+def test_collapsed_record_runs_again_at_the_fine_tolerance(collapses, fine_runs):
+    tried, search = collapsing_search(collapses)
+    trims, _, counted = sndr.run_record({}, search)
+    assert trims == (1, -2) and counted == fine_runs
+    assert tried == sndr.SETTINGS[:collapses + 1]
+    assert tried[0] == (False, False)
+
+
+def test_record_that_collapses_at_every_setting_fails():
+    tried, search = collapsing_search(len(sndr.SETTINGS))
+    with pytest.raises(WaveError, match="every setting"):
+        sndr.run_record({}, search)
+    assert len(tried) == len(sndr.SETTINGS)
+
+
+def test_fine_option_follows_the_header():
+    lines = deck({"header": "header.spice", "netlist": "netlist.spice"}, fine=True).splitlines()
+    assert lines.index(sndr.FINE_OPTION) == lines.index(".include header.spice") + 1
+    assert sndr.FINE_OPTION not in deck({"header": "header.spice", "netlist": "netlist.spice"})
