@@ -15,15 +15,18 @@ vin_n in_n 0 sin(0.6 -0.2 {signal_frequency})
 .control
 set num_threads=1
 save vsupply#branch vrefp_src#branch vrefn_src#branch vvcm_src#branch
-tran 0.1n 700n 0 0.5n
+tran 0.1n 380n 0 0.5n
 rusage time
 
-* average each source's power over 32 whole periods after start-up: reset
-* is released at 15 ns, and the first conversions end by 60 ns
-meas tran supply_current avg vsupply#branch from=60n to=700n
-meas tran refp_current avg vrefp_src#branch from=60n to=700n
-meas tran refn_current avg vrefn_src#branch from=60n to=700n
-meas tran vcm_current avg vvcm_src#branch from=60n to=700n
+* average each source's power over 16 whole periods (8 conversions a
+* channel) after start-up: reset is released at 15 ns, and the first
+* conversions end by 60 ns
+let window_from = 60n
+let window_to = 380n
+meas tran supply_current avg vsupply#branch from=$&window_from to=$&window_to
+meas tran refp_current avg vrefp_src#branch from=$&window_from to=$&window_to
+meas tran refn_current avg vrefn_src#branch from=$&window_from to=$&window_to
+meas tran vcm_current avg vvcm_src#branch from=$&window_from to=$&window_to
 let supply_mw = -1e3 * supply_current * $&vddc
 let reference_mw = -1e3 * (refp_current * $&vrefpc + refn_current * $&vrefnc + vcm_current * $&vcmc)
 let analog_mw = supply_mw + reference_mw

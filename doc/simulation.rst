@@ -67,11 +67,12 @@ run, with the same collapsed time step, and ``itl4=100`` did not help. The
 same run with ``method=gear`` went through in 1.6 times the CPU time. The
 staircase deck therefore integrates with gear, and every command bench runs
 a simulation whose trap time step collapses once more with gear (the
-``_gear`` decks and logs in its run folder). The sndr bench's record at
-ff_cold starts with gear, because trap collapsed there 1.37 us into the
-record of mismatch sample 2, and the lost trap attempt would lengthen the
-longest chain of a CI run by about 11 CPU-minutes. Run again with gear, that
-record gave 43.7 dB.
+``_gear`` decks and logs in its run folder). The sndr bench's record is the
+exception: a record whose trap time step collapses runs again at
+reltol=1e-4, the reference of the next sections, first with trap and then
+with gear, because gear at the sign-off tolerance has stopped records too
+and has never been held to the reference. It prints ``fine_runs``, the
+records that it ran at reltol=1e-4, beside ``gear_runs``.
 
 The turn-off race and the tolerance
 -----------------------------------

@@ -109,7 +109,8 @@ Every run is one ngspice thread at reltol=3e-4, the setting that the
 Simulator settings document shows to agree with reltol=1e-4. The staircase,
 ripple, power and test-mode decks integrate with gear, which costs about 1.6
 times as much as trap; the command benches integrate with trap and repeat
-with gear a simulation whose trap time step collapses.
+with gear a simulation whose trap time step collapses, except the sndr
+bench, which repeats a collapsed record at reltol=1e-4 (Simulator settings).
 
 The cost of a slice run depends on the machine. On the 8-core, 2.0 GHz
 machine of this design's runs, a converting slice run takes 1.9 to 2.3
@@ -186,12 +187,12 @@ start-up runs (551 s of wall time in ci2).
 |---|---|---|
 | staircase | convert_typical, convert_corners | 32 DC levels and one beyond each end, alternating channels; prints max_error_lsb (failed when the fitted gain is not within 25 % of nominal or an end code is missing), conversion_ns, the top-plate common mode at the first comparison and the least settling margin |
 | startup | startup | supply ramp over 100 ns, reset released at 150 ns, fixed input; prints the first sample from which every code of both channels lies within 2 codes of the input's code, and each channel's first code against it |
-| sndr | sndr_typical, sndr_corners | one transient: the test-mode trim search, paused between trials to set the trim pins, then a coherent 128-point record at bin 61 from two samples after test mode is left; prints each channel's gain and offset from a sine fit, and gear_runs |
+| sndr | sndr_typical, sndr_corners | one transient: the test-mode trim search, paused between trials to set the trim pins, then a coherent 128-point record at bin 61 from two samples after test mode is left; prints each channel's gain and offset from a sine fit, gear_runs and fine_runs |
 | ripple | supply_spur | 30 mVpp at 3.125 MHz on vdd with a full-range input at 20.3 MHz, 32-point record (two ripple periods) |
 | noise | thermal_noise | .noise on the comparator in its integration phase, T_int from a transient, kT/C of the DAC |
 | offset | offset_sigma_a, offset_sigma_b, offset_trimmed | DC bisection of each channel's offset, the test-mode trim search, bisection of the residual and of both neighbouring codes |
 | testmode | testmode_code | DC sweep for the offset with non-zero trims, then 64 test-mode conversions a channel over three entries at different phases |
-| power | power | analog power averaged over 32 periods of a 0.7 us transient at tt; the logic's share needs the routed netlist |
+| power | power | analog power averaged over 16 periods of a 0.38 us transient at tt; the logic's share needs the routed netlist |
 
 ## Documents
 
