@@ -252,3 +252,64 @@ which part brings it, and the case stands on the pending list.
        with comparator noise.
      - The accumulators, their readout and the model, which are not built yet
        (pending).
+
+Crossed corners
+---------------
+
+Besides the locked corners, each block's shortest bench ran once at the four
+crossed corners of the block configuration (``bench/blocks/blocks.toml``):
+ss devices at 1.32 V and -40 C (ss_cold_high), ff devices at 1.08 V and
+85 C (ff_hot_low), and each with the passives of the opposite corner
+(ss_fast_passives, ff_slow_passives). These are scratch runs on the
+circuits of commit e53a4ed (unchanged since 61ef5dd) at reltol=1e-4 (``signoff sim bench/blocks/blocks.toml BENCH
+--corner ...``); the table gives the worst crossed corner of each figure
+against the block's budget in the architecture plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Budget
+     - Worst crossed corner
+   * - cdac_settle
+     - MSB step within 0.1 LSB; reset switch Ron
+     - 0.4 ns; 500 ohm
+     - 0.341 ns (ss_cold_high); 191 ohm (ff_hot_low)
+   * - comparator_decision
+     - decision for 1/4 LSB
+     - 0.7 ns
+     - 0.503 ns (ss_fast_passives)
+   * - comparator_dac_window
+     - DAC within 0.1 LSB before the next comparison
+     - 0.1 ns
+     - 0.185 ns, 0.05 mV from its level (ss_fast_passives)
+   * - cm_short_ron
+     - Ron over 0.4 to 0.8 V; leakage in normal mode
+     - 1 kohm
+     - 376 ohm, 77 pA (ff_hot_low)
+   * - decap_droop
+     - reference droop a conversion; vdd decoupling
+     - 0.25 LSB; 100 pF
+     - 0.221 LSB (ss_fast_passives); 110.6 pF
+   * - front_sampler_ron
+     - Ron over 0.4 to 0.8 V and its variation
+     - 60 ohm, 10 %
+     - 49.6 ohm, 1.4 % (ff_hot_low)
+   * - sar_switches_ron
+     - Ron over 0.4 to 0.8 V
+     - 80 ohm
+     - 67.1 ohm (ff_hot_low)
+   * - phase_gen_timing
+     - both phases low in reset; d; non-overlap n
+     - low; at least 0.6 ns; positive
+     - 33 uV; 1.07 to 1.31 ns; 0.34 to 0.64 ns
+
+Every budget holds at the crossed corners. The one figure beyond the
+plan is the one the locked corners show too: the bootstrap helper devices
+of both switches see up to 1.51 V at ss_cold_high (sar_switches_ron) and
+1.47 V (front_sampler_ron), above that corner's 1.32 V supply, while the
+main switches stay within it; it stays pending as switch_overstress. The
+comparator_dac_window case at ss devices with fast passives, which missed
+with the shorter re-arm timer, is the failure that the crossed corners
+found (Design failures).

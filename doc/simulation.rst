@@ -149,6 +149,22 @@ turn-off race was removed. The worst corner record has not been compared
 yet, and neither pair has been repeated on the comparator with the
 voltage-domain trim; the pending list keeps both.
 
+On the present design (the sweep of commit bfa0416, all nine records of
+``make sweeps``), the time step collapsed to 6e-22 s at reltol=3e-4 in four
+of the nine records: tt without mismatch 1.61 us into its run, tt with
+mismatch sample 1 0.54 us, ff_cold sample 1 1.10 us and ff_cold sample 2
+0.41 us. So the sign-off tolerance does not carry a record through on its
+own, not even at tt, and the tt pair cannot be compared at it. The sndr
+bench now runs such a record again at reltol=1e-4 (above). None of that
+sweep's records gave a figure: it ran twelve records, the tt and ss_hot
+reference runs among them, beside a whole CI run on the 8-core machine, so
+each record had about half a core, and signoff stopped every one at the
+sndr bench's 180 minutes, the records at reltol=3e-4 after about 88
+CPU-minutes each. A record needs about 90 CPU-minutes at reltol=3e-4 and
+1.5 times that at reltol=1e-4, so ``make sweeps`` runs at most one record
+a core and alone, and the sweep and reference configurations now allow 360
+and 300 minutes a record.
+
 Looser settings were tried on the 200 ns run above with the new comparator
 (commit 3438116). reltol=5e-4 moved both channels by 1.2 to 1.8 mV against
 reltol=3e-4 and cost 0.77 times as much, reltol=1e-3 put the channels 16 mV

@@ -110,7 +110,8 @@ Simulator settings document shows to agree with reltol=1e-4. The staircase,
 ripple, power and test-mode decks integrate with gear, which costs about 1.6
 times as much as trap; the command benches integrate with trap and repeat
 with gear a simulation whose trap time step collapses, except the sndr
-bench, which repeats a collapsed record at reltol=1e-4 (Simulator settings).
+bench, which repeats a collapsed record at reltol=1e-4 (Simulator settings):
+at reltol=3e-4 four of its nine records collapsed on this design.
 
 The cost of a slice run depends on the machine. On the 8-core, 2.0 GHz
 machine of this design's runs, a converting slice run takes 1.9 to 2.3
@@ -157,7 +158,8 @@ bench at one corner (`bench/sweeps/sweeps.toml` for sndr and testmode), and
 `bench/blocks` at one corner. Besides the locked corners, the block configuration has four crossed corners: ss devices at
 1.32 V and -40 C (ss_cold_high), ff devices at 1.08 V and 85 C (ff_hot_low),
 and each of those with the passives of the opposite corner
-(ff_slow_passives, ss_fast_passives). `make sndr-accuracy` runs the sndr
+(ff_slow_passives, ss_fast_passives); each block's shortest bench meets its
+budget there (Design review, Crossed corners). `make sndr-accuracy` runs the sndr
 bench at tt and at one more corner (ACCURACY_CORNER, ss_cold by default) at
 the sign-off setting and at reltol=1e-4, and compares the two.
 
