@@ -148,7 +148,9 @@ make check    # every check that CI runs: build, signoff run, the tests, the pen
 
 `make sweeps` runs the sndr and testmode rows, which CI leaves out (see
 Simulation cost): thirteen runs, about 1,100 CPU-minutes on an 8-core
-machine like the one of this design's runs.
+machine like the one of this design's runs. Give `make check` and
+`make sweeps` the machine to themselves, one run a core: signoff's
+time-outs count wall time, so runs that share cores stop unfinished.
 
 `make test` runs the unit tests of the measurement code alone, and
 `make build` netlists the cells and builds the co-simulated logic. While you
