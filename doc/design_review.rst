@@ -115,7 +115,8 @@ which part brings it, and the case stands on the pending list.
      - sndr_corners meant little
      - Every DAC unit is its own instance (an xschem instance array with
        m=1), 512 a channel.
-     - sndr_corners and the offset rows at their samples in CI.
+     - The offset rows at their samples in CI; sndr_corners by ``make
+       sweeps``, not yet run to its end on the present comparator (pending).
    * - DR13
      - The settling margin took the level just before a comparison as the
        settled one, so a still-moving DAC gave a positive margin.
@@ -177,8 +178,10 @@ which part brings it, and the case stands on the pending list.
      - every SNDR row
      - The bottom-plate reset now waits until the gate is off. reltol=3e-4
        then matches reltol=1e-4 within 0.05 mV on both channels' sampled
-       levels. The sndr bench prints each channel's gain and offset and
-       gear_runs.
+       levels. The sndr bench prints each channel's gain and offset,
+       gear_runs and fine_runs, and runs a record whose time step collapses
+       again at reltol=1e-4; at reltol=3e-4 four of the nine records
+       collapsed on the present design.
      - ``make sndr-accuracy`` and the Simulator settings document.
    * - DR20
      - Yosys cannot read the SAR control's register with two asynchronous
