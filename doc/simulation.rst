@@ -161,8 +161,9 @@ reference runs among them, beside a whole CI run on the 8-core machine, so
 each record had about half a core, and signoff stopped every one at the
 sndr bench's 180 minutes, the records at reltol=3e-4 after about 88
 CPU-minutes each. A record needs about 90 CPU-minutes at reltol=3e-4 and
-1.5 times that at reltol=1e-4, so ``make sweeps`` runs at most one record
-a core and alone, and the sweep and reference configurations now allow 360
+1.5 times that at reltol=1e-4, so run ``make sweeps`` with one record a
+core and nothing else on the machine (the Makefile does not enforce the
+latter), and the sweep and reference configurations now allow 360
 and 300 minutes a record.
 
 Looser settings were tried on the 200 ns run above with the new comparator
