@@ -116,7 +116,8 @@ which part brings it, and the case stands on the pending list.
      - Every DAC unit is its own instance (an xschem instance array with
        m=1), 512 a channel.
      - The offset rows at their samples in CI; sndr_corners by ``make
-       sweeps``, not yet run to its end on the present comparator (pending).
+       sweeps``: 44.33 dB worst (ss_cold sample 1), 49.22 to 51.11 dB at
+       the other records (sweep of commit 98ef876; pending).
    * - DR13
      - The settling margin took the level just before a comparison as the
        settled one, so a still-moving DAC gave a positive margin.
@@ -180,8 +181,8 @@ which part brings it, and the case stands on the pending list.
        then matches reltol=1e-4 within 0.05 mV on both channels' sampled
        levels. The sndr bench prints each channel's gain and offset,
        gear_runs and fine_runs, and runs a record whose time step collapses
-       again at reltol=1e-4; at reltol=3e-4 four of the nine records
-       collapsed on the present design.
+       again at reltol=1e-4; at reltol=3e-4 five of the nine records
+       collapsed on the present design, so their figures are from 1e-4.
      - ``make sndr-accuracy`` and the Simulator settings document.
    * - DR20
      - Yosys cannot read the SAR control's register with two asynchronous

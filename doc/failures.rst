@@ -335,3 +335,16 @@ Time steps that collapse during slow decisions (not fixed)
    with the planted phase fault 348 ns into it (CI run of commit 9a05483).
    The cause is still to be found; reltol=1e-4, at about 1.5 times the CPU,
    is the lead left, and the item stays on the pending list.
+
+A skipped 4-LSB DAC step at ss_cold (not fixed)
+   The sndr record at ss_cold with mismatch sample 1 gave 44.33 dB, below
+   the 44.5 dB that leaves 1 dB for the extracted core (sweep of commit
+   98ef876). Two of channel A's 64 codes, at 1120 and 1520 ns near the two
+   ends of the range, came out 4 high (15 for 11, 254 for 250); with those
+   two 4 lower the record gives 50.05 dB. A run of the same record to
+   1560 ns with the top plates saved gave the same codes: the sampled level
+   was right, and after the fifth decision (outp, at +3.9 LSB) the DAC did
+   not take its 4-LSB step, so the last three decisions all came out outp.
+   In the conversions around it the same step came 0.7 to 0.9 ns after the
+   decision. The cause is still to be found; the item stays on the pending
+   list under sndr_corners.

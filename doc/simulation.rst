@@ -166,6 +166,59 @@ core and nothing else on the machine (the Makefile does not enforce the
 latter), and the sweep and reference configurations now allow 360
 and 300 minutes a record.
 
+The sweep of commit 98ef876 ran that way, one record a core: the records
+that collapsed at reltol=3e-4 in the sweep of commit bfa0416 (the circuits
+have not changed since) ran from ``bench/accuracy/fine.toml`` at
+reltol=1e-4, which is the sndr bench's second setting, and the others from
+``bench/sweeps/sweeps.toml``. A record took 6300 to 6500 seconds of
+analysis at reltol=3e-4 and 10200 to 10800 at reltol=1e-4, with nine or ten
+records on the 8 cores. Figures in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Setting
+     - SNDR
+     - Largest error term
+   * - tt
+     - 1e-4
+     - 51.11
+     - spur, -60.5 dBFS
+   * - tt sample 1
+     - 1e-4
+     - 49.91
+     - fs/2 tone, -58.4 dBFS
+   * - ss_hot sample 1
+     - 3e-4
+     - 49.22
+     - fs/2 tone, -59.0 dBFS
+   * - ss_hot sample 2
+     - 3e-4
+     - 49.84
+     - spur, -61.0 dBFS
+   * - ss_cold sample 1
+     - 3e-4
+     - 44.33
+     - two codes of channel A 4 high (Design failures)
+   * - ss_cold sample 2
+     - 3e-4
+     - 49.71
+     - spur, -59.4 dBFS
+   * - ff_cold sample 1
+     - 1e-4
+     - 49.76
+     - fs/2 tone, -59.7 dBFS
+   * - ff_cold sample 2
+     - 1e-4
+     - 50.17
+     - spur, -60.8 dBFS
+
+tt sample 2 collapsed at reltol=3e-4 too, 2.81 us into its record, and ran
+again at reltol=1e-4 (pending list). No record of the present comparator
+has been run at both settings, so the sign-off setting's agreement with
+reltol=1e-4 rests on the earlier comparator's tt pair above.
+
 Looser settings were tried on the 200 ns run above with the new comparator
 (commit 3438116). reltol=5e-4 moved both channels by 1.2 to 1.8 mV against
 reltol=3e-4 and cost 0.77 times as much, reltol=1e-3 put the channels 16 mV

@@ -60,16 +60,17 @@ the spec check, which ended OPEN; it ended FAIL on the planted fault, whose
 start-up run at ff_cold stopped with a collapsed time step). Both have the
 same comparator and benches for the rows that they give here. **scratch**
 runs are one bench at one corner on the working tree of commit 9a05483
-(`signoff sim`); **wave** is the sndr records of commit 3438116, whose
-comparator had a shorter re-arm timer and 1 ps input bridges.
+(`signoff sim`); **sweep** is the sndr records of commit 98ef876, one record
+a core on the 8-core machine, those that collapse at reltol=3e-4 run at
+1e-4 as the sndr bench's second setting does.
 
 | Row | Limit | Figure | Corners and samples | Run |
 |---|---|---|---|---|
 | convert_typical | at most 1 LSB | 0.52 LSB | tt | ci1 |
 | convert_corners | at most 1.5 LSB | 0.52 LSB worst (tt; 0.51 at ff_cold, 0.44 at ss_hot and ss_cold) | every corner | ci1 |
 | startup | at most 4 samples | 0, and each channel's first code exactly the input's | every corner | ci2 |
-| sndr_typical | at least 45 dB | 51.05 dB on the earlier comparator; not run on this one | tt | wave |
-| sndr_corners | at least 43.5 dB | 49.09 dB worst on the earlier comparator (ss_hot sample 1); ff_cold stopped; not run on this one | tt, ss_hot, ss_cold with 2 samples | wave |
+| sndr_typical | at least 45 dB | 51.11 dB (at reltol=1e-4) | tt | sweep |
+| sndr_corners | at least 43.5 dB | 44.33 dB worst (ss_cold sample 1; 49.22 to 50.17 at the other six records); tt sample 2 not yet ended | tt, ss_hot, ss_cold, ff_cold with 2 samples | sweep |
 | supply_spur | at most -45 dBFS | -54.5 dBFS worst (ss_hot; -58.2 at tt, -56.5 at ss_cold); ff_cold stopped at 404 ns | every corner | ci1 |
 | thermal_noise | at most 0.9 mV | 0.47 mV (kT/C from the DAC schematic) | ss_hot | ci1 |
 | offset_sigma_a, offset_sigma_b, offset_trimmed | 4, 4 and 0.6 mV | sigma 2.69 mV (A) and 2.34 mV (B); trimmed 0.42 mV worst sample (0.13 to 0.42) | tt, 16 samples | scratch (`signoff sim signoff/taisamp.toml offset noise`) |
@@ -87,10 +88,15 @@ at ss_cold, 0.14 ns at ff_cold, against 0.1 ns), all from ci1. The
 full-scale range is 0.810 Vpp at tt (316 codes a volt), so the 0.8 Vpp input
 sits at -0.1 dBFS, and the pending list asks for a wider reference span.
 
-On the earlier comparator the sndr bench's largest error term was the fs/2
-tone of the channels' trimmed offsets (-57.2 dBFS at ss_hot sample 1); the
-tt record agreed within 0.02 dB between reltol=3e-4 and 1e-4 (commit
-9658af9). Rows not yet met, and parts not yet built, are listed in
+In the sweep the worst record, ss_cold sample 1, lost 5.7 dB to two codes
+of channel A that came out 4 high at the ends of the range, where the DAC
+skipped its 4-LSB step (50.05 dB with those two codes 4 lower; Design
+failures); in the other records the largest
+error term is the fs/2 tone of the channels' trimmed offsets (-58.4 dBFS at
+tt sample 1, -59.0 at ss_hot sample 1) or a single spur (-60.5 dBFS at
+tt). On an earlier comparator the tt record agreed within 0.02 dB between
+reltol=3e-4 and 1e-4 (commit 9658af9); no record of this one has been run
+at both. Rows not yet met, and parts not yet built, are listed in
 `signoff/pending`, which CI prints.
 
 ## Sign-off
@@ -127,11 +133,11 @@ left is a slice with fewer devices and events.
 
 CI therefore runs every bench but those two, one run a core
 (SIGNOFF_JOBS=8), and each run no longer than its row needs: the ripple
-record holds 32 codes (two ripple periods) and the power run averages 32
-periods. The whole `.ci/run` of commit 9a05483 took 79 minutes in a fresh
-clone on that machine (70 in the spec check, whose last run was the power
-bench, and 9 in the planted fault's four start-up runs), above the 60
-minutes aimed at. The sndr and testmode benches run from
+record holds 32 codes (two ripple periods) and the power run averages 16
+periods. The whole `.ci/run` of commit d45aedf took 84 minutes in a fresh
+clone on that machine, with the machine to itself (70 in the spec check and
+13 in the planted fault's four start-up runs), above the 60 minutes aimed
+at. The sndr and testmode benches run from
 `bench/sweeps/sweeps.toml`, with the same cells and setting: `make sweeps`
 runs them at the corners and samples that their rows name, and `make sndr`
 runs the tt record alone. Their rows stand on the pending list with the
