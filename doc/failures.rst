@@ -346,5 +346,14 @@ A skipped 4-LSB DAC step at ss_cold (not fixed)
    was right, and after the fifth decision (outp, at +3.9 LSB) the DAC did
    not take its 4-LSB step, so the last three decisions all came out outp.
    In the conversions around it the same step came 0.7 to 0.9 ns after the
-   decision. The cause is still to be found; the item stays on the pending
+   decision. A second run to 1135 ns with the DAC controls saved gave the
+   same code at 1120 ns. There the logic took the decision, since the
+   DAC's next two steps (2 and 1 LSB) came after the next two decisions,
+   but its set control for the 4-LSB step never changed at the output
+   bridge, while in the conversion before, an outn at the same decision
+   changed the clear control 0.66 ns later. So the logic's output change
+   was lost between the co-simulated logic and the circuit. The lead, not
+   yet checked, is that d_cosim keeps the logic's state when ngspice backs
+   its event queue up after a rejected time step, so an output change made
+   in the rejected step is not sent again. The item stays on the pending
    list under sndr_corners.

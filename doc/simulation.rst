@@ -214,8 +214,9 @@ records on the 8 cores. Figures in dB:
      - 50.17
      - spur, -60.8 dBFS
 
-tt sample 2 collapsed at reltol=3e-4 too, 2.81 us into its record, and ran
-again at reltol=1e-4 (pending list). No record of the present comparator
+tt sample 2 collapsed at reltol=3e-4 too, 2.81 us into its record; its
+rerun at reltol=1e-4 was stopped before its end, so it has no figure
+(pending list). No record of the present comparator
 has been run at both settings, so the sign-off setting's agreement with
 reltol=1e-4 rests on the earlier comparator's tt pair above.
 

@@ -70,7 +70,7 @@ a core on the 8-core machine, those that collapse at reltol=3e-4 run at
 | convert_corners | at most 1.5 LSB | 0.52 LSB worst (tt; 0.51 at ff_cold, 0.44 at ss_hot and ss_cold) | every corner | ci1 |
 | startup | at most 4 samples | 0, and each channel's first code exactly the input's | every corner | ci2 |
 | sndr_typical | at least 45 dB | 51.11 dB (at reltol=1e-4) | tt | sweep |
-| sndr_corners | at least 43.5 dB | 44.33 dB worst (ss_cold sample 1; 49.22 to 50.17 at the other six records); tt sample 2 not yet ended | tt, ss_hot, ss_cold, ff_cold with 2 samples | sweep |
+| sndr_corners | at least 43.5 dB | 44.33 dB worst (ss_cold sample 1; 49.22 to 50.17 at the other six records); tt sample 2 stopped, no figure | tt, ss_hot, ss_cold, ff_cold with 2 samples | sweep |
 | supply_spur | at most -45 dBFS | -54.5 dBFS worst (ss_hot; -58.2 at tt, -56.5 at ss_cold); ff_cold stopped at 404 ns | every corner | ci1 |
 | thermal_noise | at most 0.9 mV | 0.47 mV (kT/C from the DAC schematic) | ss_hot | ci1 |
 | offset_sigma_a, offset_sigma_b, offset_trimmed | 4, 4 and 0.6 mV | sigma 2.69 mV (A) and 2.34 mV (B); trimmed 0.42 mV worst sample (0.13 to 0.42) | tt, 16 samples | scratch (`signoff sim signoff/taisamp.toml offset noise`) |
