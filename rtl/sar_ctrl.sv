@@ -3,6 +3,7 @@
 module sar_ctrl (
     input  logic       rst_n,
     input  logic       phi,
+    input  logic       capture,
     input  logic       outp,
     input  logic       outn,
     output logic [6:0] set,
@@ -11,45 +12,62 @@ module sar_ctrl (
     output logic [7:0] code
 );
 
+    logic       clear;
     logic       valid;
     logic [7:0] pointer;
-    logic [7:0] bits;
+    logic       done;
+    logic [7:0] ones;
+    logic [7:1] zeros;
+    logic       armed;
 
+    // Clear in reset and while phi samples
+    assign clear = phi | !rst_n;
     assign valid = outp | outn;
 
-    // Store each decision on the comparator's own edge. phi holds the
-    // register in its sampling state, with the MSB pre-installed as 1.
-    always_ff @(posedge valid or posedge phi or negedge rst_n) begin
-        if (!rst_n || phi) begin
+    // Point at the bit under comparison, MSB first, and mark the LSB done
+    always_ff @(posedge valid or posedge clear) begin
+        if (clear) begin
             pointer <= 8'b1000_0000;
-            bits    <= 8'b1000_0000;
-            set     <= 7'b0;
-            clr     <= 7'b0;
-        end else if (pointer != 8'b0) begin
-            // decided bit takes outp; the next one is pre-installed as 1
-            bits    <= (bits & ~pointer) | (outp ? pointer : 8'b0) | (pointer >> 1);
-            set     <= set | (outp ? pointer[7:1] : 7'b0);
-            clr     <= clr | (outp ? 7'b0 : pointer[7:1]);
+            done    <= 1'b0;
+        end else begin
             pointer <= pointer >> 1;
+            done    <= done | pointer[0];
         end
     end
 
+    // Store each decision from the pointer, never from outp or outn.
+    // The pointer shifts on valid, which is outp or outn through one more
+    // gate, so its new value arrives an OR delay and a clock-to-output
+    // delay after the edge that these registers take. Keep the outp and
+    // outn clock nets no slower than valid's, or that order is lost.
+    always_ff @(posedge outp or posedge clear) begin
+        if (clear) ones <= 8'b0;
+        else       ones <= ones | pointer;
+    end
+
+    always_ff @(posedge outn or posedge clear) begin
+        if (clear) zeros <= 7'b0;
+        else       zeros <= zeros | pointer[7:1];
+    end
+
+    assign set = ones[7:1];
+    assign clr = zeros;
+
     // Arm on the first sampling window after reset. Until then the DAC
     // holds no sample, so the comparator is held and no code is taken.
-    logic armed;
-
     always_ff @(posedge phi or negedge rst_n) begin
         if (!rst_n) armed <= 1'b0;
         else        armed <= 1'b1;
     end
 
-    assign stop = !armed || (pointer == 8'b0);
+    assign stop = !armed || done;
 
-    // Time-out: the next phi ends the conversion, keeping any
-    // pre-installed bit of a comparison that never resolved.
-    always_ff @(posedge phi or negedge rst_n) begin
+    // Take the code while capture falls, the non-overlap time before this
+    // channel's phi clears the registers. A comparison still open then
+    // keeps its pre-installed 1 (the pointer) with 0 below it.
+    always_ff @(negedge capture or negedge rst_n) begin
         if (!rst_n)     code <= 8'b1000_0000;
-        else if (armed) code <= bits;
+        else if (armed) code <= ones | pointer;
     end
 
 endmodule

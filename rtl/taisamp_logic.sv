@@ -21,13 +21,16 @@ module taisamp_logic (
     logic [7:0] code_a;
     logic [7:0] code_b;
 
+    // Each channel takes its code as the other channel's window ends
     sar_ctrl channel_a (
-        .rst_n(rst_n), .phi(phi_a), .outp(outp_a), .outn(outn_a),
+        .rst_n(rst_n), .phi(phi_a), .capture(phi_b),
+        .outp(outp_a), .outn(outn_a),
         .set(set_a), .clr(clr_a), .stop(stop_a), .code(code_a)
     );
 
     sar_ctrl channel_b (
-        .rst_n(rst_n), .phi(phi_b), .outp(outp_b), .outn(outn_b),
+        .rst_n(rst_n), .phi(phi_b), .capture(phi_a),
+        .outp(outp_b), .outn(outn_b),
         .set(set_b), .clr(clr_b), .stop(stop_b), .code(code_b)
     );
 
