@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure.decks import ROOT, environment, run_ngspice
+from measure.decks import ROOT, environment, print_runs, run_ngspice
 from measure.levels import top_common_mode
 from measure.search import TRIM_MAX, TRIM_MIN, trim_search
 from measure.waves import WaveError, crossings
@@ -276,7 +276,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        try:
+            main()
+        finally:
+            print_runs()
     except (BenchError, WaveError, ValueError) as problem:
         print(f"offset: {problem}", file=sys.stderr)
         sys.exit(1)

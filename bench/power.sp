@@ -1,10 +1,6 @@
 taisamp power
 .include $ROOT/bench/common/slice.inc
 
-* integrate with gear: trap stopped this run at tt 374 ns into it with a
-* time step that collapsed to 6e-22 s
-.option method=gear
-
 * converting the SNDR input
 .param signal_frequency={61/128*50meg}
 vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
@@ -15,8 +11,14 @@ vin_n in_n 0 sin(0.6 -0.2 {signal_frequency})
 .control
 set num_threads=1
 save vsupply#branch vrefp_src#branch vrefn_src#branch vvcm_src#branch
-tran 0.1n 380n 0 0.5n
+* a largest step of 50 ps: with 0.5 ns trap stopped the ripple run at
+* ff_cold 605 ns into it with a collapsed time step, and 50 ps ran it through
+tran 0.1n 380n 0 50p
 rusage time
+
+* a transient that stopped short of its end collapsed
+let collapsed_runs = time[length(time)-1] lt 379.5e-9
+echo "collapsed_runs = $&collapsed_runs"
 
 * average each source's power over 16 whole periods (8 conversions a
 * channel) after start-up: reset is released at 15 ns, and the first

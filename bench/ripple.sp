@@ -1,10 +1,6 @@
 taisamp supply ripple
 .include $ROOT/bench/common/slice.inc
 
-* integrate with gear: trap stopped the staircase at ff_cold, and the test
-* mode at tt and ff_cold, with a time step that collapsed to 6e-22 s
-.option method=gear
-
 * 30 mVpp at 3.125 MHz on the supply and a full-range input at 20.3 MHz,
 * both coherent with a 32-point record (bins 2 and 13), trims at zero;
 * 32 points hold two ripple periods, the shortest record the row allows,
@@ -19,8 +15,15 @@ vin_n in_n 0 sin(0.6 -0.2 {signal_frequency})
 .control
 set num_threads=1
 save clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 0.1n 810n 0 0.5n
+* a largest step of 50 ps: with 0.5 ns trap stopped the ripple run at
+* ff_cold 605 ns into it with a collapsed time step, and 50 ps ran it through
+tran 0.1n 810n 0 50p
 rusage time
+
+* a transient that stopped short of its end collapsed
+let collapsed_runs = time[length(time)-1] lt 809.5e-9
+echo "collapsed_runs = $&collapsed_runs"
+
 wrdata ripple.txt clk phi_a phi_b dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

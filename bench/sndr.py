@@ -5,7 +5,7 @@ import sys
 
 from measure.codes import LATENCY, READ_DELAY, read_codes, record
 from measure.decisions import DECISION_WINDOW, first_decision
-from measure.decks import ROOT, RUNS, environment, expand, gear_runs
+from measure.decks import ROOT, RUNS, environment, expand, print_runs
 from measure.run import CODE_NODES
 from measure.search import TRIM_MAX, TRIM_MIN, trim_search
 from measure.tester import Collapsed, Transient
@@ -34,22 +34,12 @@ TRIM_BITS = 5
 
 NODES = CODE_NODES + ["outp_a", "outn_a", "outp_b", "outn_b", "xdut.tm"]
 
-# settings tried in turn when a record's time step collapses, as (gear,
-# fine): trap at the configuration's tolerance, then trap and gear at the
-# reference tolerance of `make sndr-accuracy`
-FINE_OPTION = ".option reltol=1e-4"
-SETTINGS = [(False, False), (False, True), (True, True)]
-
-
-def deck(env, gear=False, fine=False):
+def deck(env):
     """The slice through signoff's header and netlist, in test mode from
-    the start, with the record's sine already on the input; fine sets the
-    reference tolerance after the header's options."""
+    the start, with the record's sine already on the input."""
     lines = [
         "taisamp sndr",
-        *([".option method=gear"] if gear else []),
         f".include {env['header']}",
-        *([FINE_OPTION] if fine else []),
         f".include {env['netlist']}",
         expand(ROOT / "bench/common/slice.inc"),
         f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 0.1e-9:.3e} {{vdd}})",
@@ -88,13 +78,13 @@ def decisions_after(waves, vdd, after, pause):
     return decisions
 
 
-def search_and_record(env, gear, fine):
-    """Trim search in test mode, then the record, in one transient."""
+def search_and_record(env):
+    """Trim search in test mode, then the record, in one transient with
+    trap at the configuration's tolerance; a collapsed time step fails."""
     vdd = env["vdd"]
-    name = "record" + ("_fine" if fine else "") + ("_gear" if gear else "")
-    print(f"sndr: running {name} ({END * 1e9:.0f} ns{', reltol 1e-4' if fine else ''}{', gear' if gear else ''})", flush=True)
-    run = Transient(env["folder"], name, deck(env, gear, fine), END, NODES)
-    RUNS.append((name, gear))
+    name = "record"
+    print(f"sndr: running {name} ({END * 1e9:.0f} ns)", flush=True)
+    run = Transient(env["folder"], name, deck(env), END, NODES)
     pause = [0.0]
 
     def trial(trims):
@@ -147,30 +137,23 @@ def record_figures(records):
     return chosen, result
 
 
-def run_record(env, search=None):
-    """The record at the first setting whose time step does not collapse;
-    returns trims, waves and how many records ran at the fine tolerance."""
-    search = search or search_and_record
-    fine_runs = 0
-    for step, (gear, fine) in enumerate(SETTINGS):
-        fine_runs += fine
-        try:
-            return (*search(env, gear, fine), fine_runs)
-        except Collapsed as collapsed:
-            if step == len(SETTINGS) - 1:
-                raise WaveError(f"{collapsed}, at every setting") from None
-            print(f"sndr: {collapsed}; running again at the next setting", flush=True)
-
-
 def main():
     env = environment()
-    trims, waves, fine_runs = run_record(env)
+
+    # count the record's transient, which a collapse fails
+    try:
+        trims, waves = search_and_record(env)
+    except Collapsed:
+        RUNS.append(("record", False, True))
+        raise
+    else:
+        RUNS.append(("record", False, False))
+    finally:
+        print_runs()
     print(f"trim_a = {trims[0]}")
     print(f"trim_b = {trims[1]}")
     chosen, result = record_figures(read_codes(waves, env["vdd"], RESET_RELEASE))
     (env["folder"] / "codes.txt").write_text("\n".join(str(code) for _, _, code in chosen) + "\n")
-    print(f"gear_runs = {gear_runs()}")
-    print(f"fine_runs = {fine_runs}")
     print(f"signal_dbfs = {result['signal_dbfs']:.3f}")
     print(f"half_rate_dbfs = {result['half_rate_dbfs']:.3f}")
     for order, level in enumerate(result["harmonic_dbfs"], 2):

@@ -3,20 +3,16 @@ import os
 import pytest
 
 from measure import decks
-from measure.decks import gear_runs, run_ngspice
+from measure.decks import collapsed_runs, gear_runs, run_ngspice
 from measure.waves import WaveError
 
-# an ngspice stand-in: trap collapses after writing part of the table that the
-# deck's wrdata line names, gear writes all of it
+# an ngspice stand-in whose transient collapses after writing part of the
+# table that the deck's wrdata line names
 COLLAPSING = """#!/bin/sh
 deck="$2"
 table=$(sed -n 's/^wrdata \\([^ ]*\\).*/\\1/p' "$deck")
-if grep -q 'method=gear' "$deck"; then
-  printf '0 1.0\\n1e-9 1.1\\n' > "$table"
-else
-  printf '0 1.0\\n' > "$table"
-  echo 'doAnalyses: TRAN:  Timestep too small; time = 3.3e-08, timestep = 6.25e-22: cause unrecorded.'
-fi
+printf '0 1.0\\n' > "$table"
+echo 'doAnalyses: TRAN:  Timestep too small; time = 3.3e-08, timestep = 6.25e-22: cause unrecorded.'
 """
 
 
@@ -29,31 +25,25 @@ def fake_ngspice(folder, script):
     return binary
 
 
-def test_collapsed_trap_run_is_repeated_with_gear(tmp_path, monkeypatch):
-    binary = fake_ngspice(tmp_path, COLLAPSING)
-    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
-    waves = run_ngspice(tmp_path, "sim01", "title\nv1 a 0 1\nwrdata sim01.txt a\n.end\n", ["a"])
-    assert waves["a"] == [1.0, 1.1]
-    assert (tmp_path / "sim01_gear.sp").read_text().splitlines()[:2] == ["title", ".option method=gear"]
-
-
-def test_gear_that_collapses_too_fails(tmp_path, monkeypatch):
-    script = "#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1e-8'\necho 'Error: tran simulation aborted'\n"
-    binary = fake_ngspice(tmp_path, script)
-    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
-    with pytest.raises(WaveError, match="sim01_gear"):
-        run_ngspice(tmp_path, "sim01", "title\n.end\n", ["a"])
-
-
-def test_gear_runs_counted_with_retries(tmp_path, monkeypatch):
-    print("decks: a collapsed trap run and a gear deck make two gear runs")
+def test_collapsed_run_fails_and_is_counted(tmp_path, monkeypatch):
+    print("decks: a collapsed trap run fails, is not run again, and counts once")
     binary = fake_ngspice(tmp_path, COLLAPSING)
     monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
     monkeypatch.setattr(decks, "RUNS", [])
-    run_ngspice(tmp_path, "sim01", "title\nv1 a 0 1\nwrdata sim01.txt a\n.end\n", ["a"])
+    with pytest.raises(WaveError, match="time step of sim01 collapsed"):
+        run_ngspice(tmp_path, "sim01", "title\nv1 a 0 1\nwrdata sim01.txt a\n.end\n", ["a"])
+    assert decks.RUNS == [("sim01", False, True)]
+    assert collapsed_runs() == 1 and gear_runs() == 0
+    assert not (tmp_path / "sim01_gear.sp").exists()
+
+
+def test_gear_deck_is_counted(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, "#!/bin/sh\nprintf '0 1.0\\n1e-9 1.1\\n' > sim02.txt\n")
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    monkeypatch.setattr(decks, "RUNS", [])
     run_ngspice(tmp_path, "sim02", "title\n.option method=gear\nv1 a 0 1\nwrdata sim02.txt a\n.end\n", ["a"])
-    assert decks.RUNS == [("sim01", False), ("sim01_gear", True), ("sim02", True)]
-    assert gear_runs() == 2
+    assert decks.RUNS == [("sim02", True, False)]
+    assert gear_runs() == 1 and collapsed_runs() == 0
 
 
 def test_trap_runs_are_no_gear_runs(tmp_path, monkeypatch):

@@ -121,36 +121,41 @@ def test_trial_window_past_the_pause_fails():
         sndr.decisions_after(waves, 1.2, 50e-9, 100e-9)
 
 
-def collapsing_search(collapses):
-    """A search whose first COLLAPSES settings collapse; logs what it ran."""
+def run_main(monkeypatch, search):
+    """The bench's main with a stand-in transient; returns the runs it
+    counted."""
+    from measure import decks
+    runs = []
+    monkeypatch.setattr(decks, "RUNS", runs)
+    monkeypatch.setattr(sndr, "RUNS", runs)
+    monkeypatch.setattr(sndr, "environment", lambda: {"vdd": 1.2})
+    monkeypatch.setattr(sndr, "search_and_record", search)
+    return runs
+
+
+def test_collapsed_record_fails_and_is_counted(monkeypatch, capsys):
     from measure.tester import Collapsed
-    tried = []
 
-    def search(env, gear, fine):
-        tried.append((gear, fine))
-        if len(tried) <= collapses:
-            raise Collapsed("time step collapsed at 400 ns")
-        return (1, -2), {"time": []}
-    return tried, search
-
-
-@pytest.mark.parametrize("collapses, fine_runs", [(0, 0), (1, 1), (2, 2)])
-def test_collapsed_record_runs_again_at_the_fine_tolerance(collapses, fine_runs):
-    tried, search = collapsing_search(collapses)
-    trims, _, counted = sndr.run_record({}, search)
-    assert trims == (1, -2) and counted == fine_runs
-    assert tried == sndr.SETTINGS[:collapses + 1]
-    assert tried[0] == (False, False)
+    def search(env):
+        raise Collapsed("time step collapsed at 400 ns")
+    runs = run_main(monkeypatch, search)
+    with pytest.raises(Collapsed):
+        sndr.main()
+    assert runs == [("record", False, True)]
+    assert "collapsed_runs = 1" in capsys.readouterr().out
 
 
-def test_record_that_collapses_at_every_setting_fails():
-    tried, search = collapsing_search(len(sndr.SETTINGS))
-    with pytest.raises(WaveError, match="every setting"):
-        sndr.run_record({}, search)
-    assert len(tried) == len(sndr.SETTINGS)
+def test_other_failure_counts_no_collapse(monkeypatch, capsys):
+    def search(env):
+        raise WaveError("stand-in record ends here")
+    runs = run_main(monkeypatch, search)
+    with pytest.raises(WaveError, match="stand-in"):
+        sndr.main()
+    assert runs == []
+    assert "collapsed_runs = 0" in capsys.readouterr().out
 
 
-def test_fine_option_follows_the_header():
-    lines = deck({"header": "header.spice", "netlist": "netlist.spice"}, fine=True).splitlines()
-    assert lines.index(sndr.FINE_OPTION) == lines.index(".include header.spice") + 1
-    assert sndr.FINE_OPTION not in deck({"header": "header.spice", "netlist": "netlist.spice"})
+def test_deck_integrates_with_trap_at_the_header_tolerance():
+    lines = deck({"header": "header.spice", "netlist": "netlist.spice"}).splitlines()
+    assert lines[1:3] == [".include header.spice", ".include netlist.spice"]
+    assert not any("method" in line or "reltol" in line for line in lines)

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-FIGURES = ("sndr_db", "gain_mismatch_pct", "gear_runs", "fine_runs")
+FIGURES = ("sndr_db", "gain_mismatch_pct", "gear_runs", "collapsed_runs")
 TOLERANCE_DB = 0.3
 
 

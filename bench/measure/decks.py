@@ -43,43 +43,45 @@ def expand(path):
 
 COLLAPSED = "Timestep too small"
 
-# every deck run here, as (name, True when integrated with gear)
+# every deck run here, as (name, integrated with gear, time step collapsed)
 RUNS = []
 
 
 def gear_runs():
     """How many of the decks run here were integrated with gear."""
-    return sum(gear for _, gear in RUNS)
+    return sum(gear for _, gear, _ in RUNS)
+
+
+def collapsed_runs():
+    """How many of the decks run here stopped with a collapsed time step."""
+    return sum(collapsed for _, _, collapsed in RUNS)
+
+
+def print_runs():
+    """Print how many decks ran with gear and how many collapsed."""
+    print(f"gear_runs = {gear_runs()}")
+    print(f"collapsed_runs = {collapsed_runs()}")
 
 
 def run_ngspice(folder, name, text, names):
     """Write and run one deck, one thread, and read the wrdata table it
-    writes to NAME.txt. A non-zero exit or an error in the log fails.
-
-    A trap integration whose time step collapses is run once more with gear,
-    as NAME_gear, because trap stops on some of the slice's edges.
+    writes to NAME.txt. A non-zero exit, an error in the log or a time step
+    that collapsed fails; a collapse is never run again at another setting.
     """
     folder = Path(folder)
     table = folder / f"{name}.txt"
-    log_text, result = _run(folder, name, text, table)
-    if COLLAPSED in log_text:
-        title, _, rest = text.partition("\n")
-        name = f"{name}_gear"
-        print(f"{name}: the time step collapsed with trap, running again with gear", flush=True)
-        log_text, result = _run(folder, name, f"{title}\n.option method=gear\n{rest}", table)
+    (folder / f"{name}.sp").write_text(text)
+    table.unlink(missing_ok=True)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    collapsed = COLLAPSED in log_text
+    RUNS.append((name, bool(re.search(r"method\s*=\s*gear", text, re.IGNORECASE)), collapsed))
+    if collapsed:
+        raise WaveError(f"the time step of {name} collapsed, see {folder / (name + '.log')}")
     if result.returncode:
         raise WaveError(f"ngspice failed on {name} (exit {result.returncode}), see {folder / (name + '.log')}")
     for problem in PROBLEMS:
         if problem in log_text:
             raise WaveError(f"ngspice reported '{problem}' on {name}, see {folder / (name + '.log')}")
     return read_wrdata(table, names)
-
-
-def _run(folder, name, text, table):
-    """Run NAME.sp, whose deck writes table, and return its log and result."""
-    (folder / f"{name}.sp").write_text(text)
-    RUNS.append((name, bool(re.search(r"method\s*=\s*gear", text, re.IGNORECASE))))
-    table.unlink(missing_ok=True)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return (folder / f"{name}.log").read_text(errors="replace"), result

@@ -21,7 +21,7 @@ class Transient:
     returns once ngspice has finished it. The whole output goes to NAME.log.
     """
 
-    def __init__(self, folder, name, deck, end, save, step="0.1n", largest="0.5n"):
+    def __init__(self, folder, name, deck, end, save, step="0.1n", largest="50p"):
         self.folder = Path(folder)
         self.name = name
         self.end = end
