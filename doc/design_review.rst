@@ -5,7 +5,10 @@ The taisamp architecture was reviewed before any design work, and then fixed.
 The table keeps each finding with its failing case, its severity, the fix and
 the test or run that covers it. A second reading of the architecture added R1
 and R2, and a review of the first slice, with its cases run on block decks,
-slice waveforms, Icarus and a Python SAR model, added DR12 to DR23. Where the
+slice waveforms, Icarus and a Python SAR model, added DR12 to DR23. A
+review of the corner work, which reproduced the lost DAC step and the
+collapsed time steps on small decks, added DR24 to DR30 (DR27 and DR29 come
+with the leaner slice and are not in the table yet). Where the
 covering run belongs to a part that is not built yet, the last column says
 which part brings it, and the case stands on the pending list.
 
@@ -180,23 +183,31 @@ which part brings it, and the case stands on the pending list.
      - The bottom-plate reset now waits until the gate is off. reltol=3e-4
        then matches reltol=1e-4 within 0.05 mV on both channels' sampled
        levels. The sndr bench prints each channel's gain and offset,
-       gear_runs and fine_runs, and runs a record whose time step collapses
-       again at reltol=1e-4; at reltol=3e-4 five of the nine records
-       collapsed on the present design, so their figures are from 1e-4.
+       gear_runs and collapsed_runs. At reltol=3e-4 five of the nine records
+       of the previous comparator and logic collapsed and gave their figures
+       at 1e-4; with DR24 and DR30 mended a record integrates with trap at
+       the sign-off setting, and one that collapses fails.
      - ``make sndr-accuracy`` and the Simulator settings document.
    * - DR20
      - Yosys cannot read the SAR control's register with two asynchronous
        controls.
      - blocks every flow row
      - One clear signal, or the structure of DR21.
-     - The flow script, not built yet (pending).
+     - ``make synth`` reads the RTL with read_slang and maps it onto the
+       kit's typical standard cells in every ``make check``, failing on a
+       latch, an unmapped cell or an undefined net.
    * - DR21
      - Each decision is the clock and the data of its own register, so the
        flow's hold repair would store every 1 as a 0.
      - breaks the converter after synthesis
-     - Set registers on outp with data from the pointer, clear registers on
-       outn, the pointer on valid, a registered stop.
-     - The logic bench on the routed netlist, not built yet (pending).
+     - Set registers on outp and clear registers on outn, each taking its
+       data from the one-hot pointer, which shifts on valid; a done register
+       and the armed register give stop; the code is the set bits or the
+       pointer.
+     - OpenSTA on the synthesised netlist at typical, before layout: 0.48 ns
+       of hold slack from the pointer to the set registers (scratch run).
+       The logic bench on the routed netlist with SDF is not built yet
+       (pending).
    * - DR22
      - valid drives 30 clock pins, so the decision-to-control delay exceeds
        logic_ns at every flow corner.
@@ -210,6 +221,46 @@ which part brings it, and the case stands on the pending list.
      - Redraw each leaf as a wired diagram with its netlist unchanged.
      - netgen against the netlist before the redraw, not done yet (pending).
    * - DR24
+     - ngspice 45's d_cosim discards its queued inputs when it truncates a
+       step after an output, and two output changes in one step cancel each
+       other's change flag. In the slice the ss_cold sample 1 record lost a
+       4-LSB DAC step twice (44.33 dB), and the ripple deck at ff_cold (gear),
+       the power deck at tt (trap) and a 225 ns deck at tt (trap) stopped
+       with a collapsed time step.
+     - every slice row can lose a bit; runs stop
+     - A marker dac_bridge on every d_cosim input net (its output into
+       1 Meg), so that each accepted step ends on a logic input event, and
+       one d_cosim instance a deck. A 25 ps pulse ORed into the logic's reset
+       gives Verilator, which starts its values at 0, the reset edge that a
+       reset held from time zero lacks.
+     - ``make lossless`` in every ``make check``: 0 of 2,318 output edges
+       differ from Verilator alone with the markers, 74 without them. The
+       225 ns deck at tt with trap runs through (Simulator settings).
+   * - DR25
+     - The comparator's outputs were two inverters off the latch nodes,
+       which fall together before they regenerate. 1 uV from the threshold
+       at ss_cold the losing output rose to 0.37 V, and the logic's
+       valid = outp or outn could fall and rise again.
+     - risks every row at some corner and load
+     - Weak NMOS keepers gated by nv hold both outputs low until one passes
+       nv's threshold, and cross-coupled NMOS then hold the other low. A
+       cross-coupled NOR pair on the latch nodes still let the loser reach
+       0.26 V, because at 0.45 V on both latch nodes the PMOS conducts and
+       the NMOS barely does. outp and outn carry the logic's pin load from
+       the typical Liberty in every slice bench (24.6 and 21.7 fF).
+     - comparator_metastable block run at ss_cold, 1 uV either side of the
+       threshold found by bisection: the loser stays at or below 0.068 V
+       (0.371 V with the previous cell).
+   * - DR26
+     - sar_ctrl.sv was still the structure that Yosys refuses, with stop
+       decoded from the pointer and the code sampled on the phi edge that
+       clears the bits.
+     - every flow row; every slice figure
+     - The structure of DR21, with the code taken when the other channel's
+       window ends, the non-overlap time before this channel's clear.
+     - ``make synth`` in CI; every slice bench converts with this logic at
+       every corner.
+   * - DR28
      - The locked runs need about 1,500 CPU-minutes on an 8-core 2.0 GHz
        machine, and the sndr and testmode benches alone about 1,100, against
        960 in a 120-minute CI run; no looser simulator setting keeps the
@@ -217,22 +268,23 @@ which part brings it, and the case stands on the pending list.
      - CI cannot finish, so nothing lands
      - The sndr and testmode benches run outside CI (``make sweeps``), with
        their rows on the pending list, and the ripple and power runs are as
-       short as their rows allow; a whole CI run takes 79 minutes on that
-       machine. A slice with fewer devices and events is the fix still to be
-       made.
+       short as their rows allow. A slice with fewer devices and events is
+       the fix still to be made.
      - The Simulator settings document (the cost study) and the CI run's
        wall time in the README.
-   * - DR25
-     - A slow comparator decision, with both outputs at the 0.6 V threshold
-       of the logic's input bridges, stops a run with a collapsed time step,
-       under gear too.
-     - supply_spur and sndr_corners have no figure at ff_cold
-     - The benches' input bridges switch 20 ps after the threshold, which let
-       the stopped test-mode run at tt and ripple run at ff_cold go on, but
-       with the longer re-arm timer the ripple run at ff_cold and the power
-       run at tt stopped elsewhere. A 100 ps delay and reltol=1e-4 each ran
-       the ripple stop through on a 420 ns cut; neither is in the benches yet.
-     - Pending (slow_decision_collapse).
+   * - DR30
+     - The re-arm timer's detector, a ratioed NMOS stage loaded by a poly
+       resistor, crossed its threshold slowly. With marker bridges and trap,
+       the ripple deck at ff_cold stopped at 162.83 ns and the staircase at
+       192.20 ns, each with the comparator that had just decided inside that
+       transition after steps of about 100 ps.
+     - runs stop; forced gear (1.35 to 1.5 times trap's CPU)
+     - An inverter on the timer's RC node drives ready and pulls that node
+       down through a feedback NMOS, so the edge is regenerative. The
+       timer's resistor is 56 um so that the DAC settles at every corner.
+     - Every slice deck integrates with trap and prints collapsed_runs,
+       which project rows hold at 0; comparator_dac_window at the locked and
+       crossed corners.
    * - R1
      - The flow's set_max_delay from outp and outn to the DAC controls matches
        no path, because the logic stores decisions on registers clocked by
@@ -317,3 +369,14 @@ main switches stay within it; it stays pending as switch_overstress. The
 comparator_dac_window case at ss devices with fast passives, which missed
 with the shorter re-arm timer, is the failure that the crossed corners
 found (Design failures).
+
+The comparator then changed (DR25, DR30), and comparator_dac_window ran
+again at all eight corners on the new cell (block runs with the bench's
+2 fF output loads, and again with the logic's pin load). The DAC is within
+0.1 LSB before every comparison at every crossed corner, with at least
+0.23 ns to spare at ss_cold_high and ff_slow_passives, but only 0.081 ns at
+ss_fast_passives and 0.095 ns at ff_hot_low (0.076 and 0.101 ns with the
+pin load), under the 0.1 ns margin that the staircase keeps at the locked
+corners. That case is listed (crossed_dac_window on the pending list); no
+other block was changed, and comparator_decision was not run again at the
+crossed corners. With that the crossed corners are closed.

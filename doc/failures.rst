@@ -191,6 +191,45 @@ The re-arm timer too short for the slice at ss_cold
    0.06 mV from the level and 0.16 ns of margin in the block run, where the
    shorter timer left 6.5 mV.
 
+Outputs that rose together near a tie
+   The outputs were two inverters off the latch nodes. Near metastability at
+   ss_cold both latch nodes stay near 0.45 V for about 0.6 ns, where the
+   inverters' PMOS conducts and their NMOS barely does, so both outputs rose:
+   1 uV from the threshold the losing output reached 0.37 V
+   (comparator_metastable block run), enough for the logic's valid to fall
+   and rise again. A cross-coupled NOR pair on the latch nodes still let it
+   reach 0.26 V for the same reason, and output stages sourced from the other
+   latch node held it at 0.02 V but slowed the decision to 0.9 to 1.0 ns.
+   Weak NMOS keepers gated by nv now hold both outputs low until one passes
+   nv's threshold, and cross-coupled NMOS then hold the other low. The loser
+   stays at or below 0.068 V, and the decision for 1/4 LSB at ss_cold went
+   from 0.728 to 0.760 ns (block runs), so the decision time stays on the
+   pending list.
+
+A slow resistor-loaded timer detector
+   The re-arm timer's detector was an NMOS stage loaded by a 38 um poly
+   resistor, which crossed its threshold slowly and drew static current.
+   With marker bridges on the logic's inputs, trap still stopped the ripple
+   deck at ff_cold at 162.83 ns and the staircase at 192.20 ns while the
+   comparator that had just decided sat in that transition. An inverter on
+   the timer's RC node now drives ready, and a 0.3 um NMOS fed from ready
+   pulls that node down, so the edge is regenerative. With the timer
+   resistor at 48 um the re-arm matched the old one at ss_cold, but at ss
+   devices with fast passives at 1.32 V the DAC was left 1.56 mV from its
+   level, because the new detector's delay shrinks more with vdd. At 56 um
+   the DAC settles at all eight locked and crossed corners
+   (comparator_dac_window block runs), with the re-arm at ss_cold 0.18 ns
+   longer than before and the least margins 0.081 ns (ss devices, fast
+   passives) and 0.095 ns (ff devices at 1.08 V and 85 C), or 0.076 and
+   0.101 ns with the logic's pin load on the outputs, against the 0.1 ns
+   that the staircase holds at the locked corners. In the slice the longer
+   re-arm and the pin load made a conversion 18.38 ns long at ss_cold
+   (15.6 ns before), above the 18 ns deadline, and the item is on the
+   pending list. Making the timer track
+   vdd as the old one did is still open. The rppd warnings that V(i1,c)
+   exceeds vmax came from Newton iterates beyond the model's default vmax of
+   9.9e9 V during the collapsed steps, not from the 1.32 V bias.
+
 Noise rose to 0.46 mV
    Removing the trim's MOS capacitors from the integration nodes shortened
    integration at ss_hot from 0.074 to 0.046 ns, and the input-referred noise
@@ -265,6 +304,22 @@ The first codes after reset were unsampled
    prints each channel's first code against the input's code (0 codes off at
    every corner).
 
+The logic's code registers started at 0
+   Verilator keeps two-state values and starts them at 0, and every slice
+   bench holds rst_n low from time zero, so the co-simulated logic saw no
+   falling reset edge. Registers without a clock during reset kept 0, and
+   the first dout after reset showed code 0 instead of 128 (a logic-only
+   ngspice deck). The logic interface now ORs a 25 ps pulse into the logic's
+   reset input, and dout holds 128 in reset (start-up run at tt).
+
+The code taken on the edge that cleared it
+   Each channel's code register was clocked by its own phi, the same edge
+   that cleared the bits, a race that only a zero-delay simulation resolves
+   the same way each time, and Yosys could not read the register with two
+   asynchronous controls. The code is now taken when the other channel's
+   window ends, 0.4 ns before the clear, so a decision that arrives in that
+   gap no longer reaches the code.
+
 An offset bench too slow for CI
    The first offset bench ran the channels alone, from reset, for every
    comparison of its bisections: about 50 simulations of 44 to 64 ns a sample,
@@ -300,7 +355,7 @@ Codes read during reset
    neither channel owned dout and stopped. Codes are now read from reset
    release on.
 
-Time steps that collapse during slow decisions (not fixed)
+Time steps that collapse during slow decisions
    With the comparator that trims in the voltage domain and re-arms on a
    timer, trap stopped the test-mode run at tt 90.7 ns into its run and at
    ff_cold 168.6 ns into it, and the sndr record at ff_cold with mismatch
@@ -333,10 +388,27 @@ Time steps that collapse during slow decisions (not fixed)
    is no cure either. The power deck now integrates with gear and runs
    through with the 20 ps bridges; trap stopped the start-up run at ff_cold
    with the planted phase fault 348 ns into it (CI run of commit 9a05483).
-   The cause is still to be found; reltol=1e-4, at about 1.5 times the CPU,
-   is the lead left, and the item stays on the pending list.
+   A review of the interface later found two causes. d_cosim in ngspice 45
+   truncates the step after each logic output and drops the inputs queued
+   behind it, and each truncation cut the step to a tenth until it
+   collapsed; a marker dac_bridge on every logic input ends that (Simulator
+   settings). With the markers, trap still stopped the ripple deck at
+   ff_cold at 162.83 ns and the staircase at 192.20 ns inside the re-arm
+   timer's slow detector, which is now regenerative (Comparator, above).
+   With both changes, and a largest step of 0.5 ns, trap stopped the ripple
+   run at ff_cold once more, 605 ns into it. A run of the same deck to the
+   stop with the comparators' nodes saved shows channel A's comparator
+   0.36 ns after a decision, its timer node falling through 0.61 V and ready
+   at 0.45 V and rising: the new detector's regenerative edge was starting
+   after the step had grown to 86 ps over the slow RC ramp before it. With
+   a largest step of 50 ps the run went through (-52.9 dBFS,
+   1879 CPU-seconds). The staircase at ff_cold ran through with either step
+   (1886 and 1922 CPU-seconds, side by side), and its 34 codes agree but for
+   one level, 221 against 220, which sits near a code edge (0.51 and
+   0.53 LSB of error). Every slice deck now integrates with trap and a 50 ps
+   largest step (scratch runs of the working tree).
 
-A skipped 4-LSB DAC step at ss_cold (not fixed)
+A skipped 4-LSB DAC step at ss_cold
    The sndr record at ss_cold with mismatch sample 1 gave 44.33 dB, below
    the 44.5 dB that leaves 1 dB for the extracted core (sweep of commit
    98ef876). Two of channel A's 64 codes, at 1120 and 1520 ns near the two
@@ -352,8 +424,27 @@ A skipped 4-LSB DAC step at ss_cold (not fixed)
    but its set control for the 4-LSB step never changed at the output
    bridge, while in the conversion before, an outn at the same decision
    changed the clear control 0.66 ns later. So the logic's output change
-   was lost between the co-simulated logic and the circuit. The lead, not
-   yet checked, is that d_cosim keeps the logic's state when ngspice backs
-   its event queue up after a rejected time step, so an output change made
-   in the rejected step is not sent again. The item stays on the pending
-   list under sndr_corners.
+   was lost between the co-simulated logic and the circuit. A review of
+   ngspice 45's XSPICE source found why: when two queued inputs in one step
+   each change an output, d_cosim's second pass clears the change flag that
+   the first set, and that change is never sent. The marker bridges on the
+   logic's inputs end one step on each input (Simulator settings). The same
+   record with this design, cut to 1560 ns, ran through with trap at the
+   sign-off setting (3386 CPU-seconds): every one of its 76 conversions
+   took one DAC step for each of bits 7 to 1 and gave the code that those
+   steps spell, channel A's code at 1120 ns is 11, and no code of the
+   record lies more than 0.55 LSB from a sine fit of its channel (scratch
+   run of the sndr bench from a copy cut at 1560 ns, with the DAC controls
+   saved).
+
+Records that stopped, cut where they stopped
+   With this design, the sndr records that had stopped or lost a step ran
+   with trap at the sign-off setting and a 0.5 ns largest step, each cut
+   to where it had failed, with every DAC control saved (scratch runs of the
+   working tree before the 50 ps step, from a copy of the sndr bench with a
+   shorter end): the tt record to 1.0 us (it had stopped at 845.21 ns with
+   the markers alone), 2304 CPU-seconds, 48 conversions; tt sample 1 to
+   0.3 us (stopped at 143.65 ns before), 619 CPU-seconds, 13 conversions;
+   and ss_cold sample 1 to 1.56 us (above). None collapsed, and in each
+   every conversion took one DAC step a bit and gave the code that its
+   steps spell.

@@ -63,16 +63,83 @@ with the same options, and ran to its end both with ``cshunt=1e-17``
 capacitance is four orders below the smallest wire load of the cells.
 
 Even so, trap integration stopped the staircase at ff_cold 387 ns into its
-run, with the same collapsed time step, and ``itl4=100`` did not help. The
-same run with ``method=gear`` went through in 1.6 times the CPU time. The
-staircase deck therefore integrates with gear, and every command bench runs
-a simulation whose trap time step collapses once more with gear (the
-``_gear`` decks and logs in its run folder). The sndr bench's record is the
-exception: a record whose trap time step collapses runs again at
-reltol=1e-4, the reference of the next sections, first with trap and then
-with gear, because gear at the sign-off tolerance has stopped records too
-and has never been held to the reference. It prints ``fine_runs``, the
-records that it ran at reltol=1e-4, beside ``gear_runs``.
+run, with the same collapsed time step, and ``itl4=100`` did not help. For
+a while the staircase, ripple, power and test-mode decks therefore
+integrated with gear, and the command benches repeated a collapsed run with
+gear or at reltol=1e-4. The two causes of those collapses are now mended
+(next section), so every slice run integrates with trap at the sign-off
+tolerance and none is repeated at another setting. Each deck prints
+``collapsed_runs``, which is 1 when its transient stopped short of its end,
+and the offset and sndr benches print it with ``gear_runs``; project rows
+hold both at 0.
+
+The logic interface and trap
+----------------------------
+
+The slice's logic runs in d_cosim, which in ngspice 45 cannot take a time
+step back. When an output truncates a step, d_cosim drops the inputs queued
+behind that output, and when two queued inputs in one step each change an
+output, one change is lost. That truncation also cut the step to a tenth at
+each output until it collapsed. A marker dac_bridge on every logic input
+(its output into 1 Meg, nothing else) puts a breakpoint on each input event,
+so that every accepted step ends on an input. The input bridges, the
+markers, the single d_cosim instance and the output bridges are in
+``bench/common/logic_interface.inc``, which every slice deck includes
+through ``logic.inc``.
+
+Verilator starts its two-state values at 0, so a reset held low from time
+zero gives the logic no falling edge, and its code registers started at 0
+instead of 128. A 25 ps pulse ORed into the logic's reset input gives it
+that edge, and dout holds 128 in reset (start-up run at tt).
+
+``make lossless`` drives the interface alone with 2,339 slice-like input
+edges over 2.44 us (reset, clk, the phi windows and decision pulses,
+including time-outs and a reset in mid-conversion), 299 successive pairs
+1 to 30 ps apart and 1,899 pairs 0.2 to 2 ns apart, while a 1 ps pulse into
+an RC forces about 5,300 rejected time points. It compares every dout and
+control edge with the same vectors run through Verilator alone, within
+500 fs. With the markers, 0 of 2,318 edges differ. A copy without them,
+made by a patch in ``tests/faults``, loses 74, and the target fails unless
+both results hold.
+
+The markers cost about 6 % CPU: a 135 ns deck of the whole slice at tt with
+trap took 220 CPU-seconds with them and 207 without, with the same codes,
+side by side (working tree before the comparator change). The same deck
+run to 225 ns stopped at 143.5 ns without the markers and ran through with
+them in 422 CPU-seconds.
+
+The second cause was the comparator's re-arm timer. Its detector, a ratioed
+NMOS stage loaded by a poly resistor, crossed its threshold slowly. In the
+review of the corner work, with the markers in place, trap still stopped the
+ripple deck at ff_cold at 162.83 ns and the staircase at 192.20 ns, each
+time while the comparator that had just decided sat in that transition. The timer now ends in an
+inverter whose output pulls its own input down, so the edge is
+regenerative (Design review).
+
+With both changes in, the largest time step was compared side by side,
+0.5 ns against 50 ps, with trap at the sign-off tolerance (scratch runs of
+the working tree, eight to eleven runs at once on the 8-core machine, so
+the CPU seconds compare within a row only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Largest step 0.5 ns
+     - Largest step 50 ps
+   * - whole slice at tt, 225 ns (previous comparator)
+     - 358 CPU-s
+     - 370 CPU-s
+   * - staircase at ff_cold, 830 ns
+     - 1886 CPU-s
+     - 1922 CPU-s
+   * - ripple at ff_cold, 810 ns
+     - collapsed at 605 ns after 1433 CPU-s
+     - 1879 CPU-s
+
+50 ps costs 2 to 3 % more where both run through and is the only one of the
+two that ran every deck through, so every slice deck and the sndr bench use
+it.
 
 The turn-off race and the tolerance
 -----------------------------------

@@ -23,7 +23,11 @@ the only sampling noise is kT/C on the DAC.
 The analog blocks are xschem schematics in `xschem/`, one cell a file. The
 levels above them are hand-written SPICE in `spice/`. The asynchronous
 control is SystemVerilog in `rtl/`, co-simulated in ngspice through d_cosim
-and Verilator.
+and Verilator. Each channel's control stores a decision in set registers
+clocked by outp and clear registers clocked by outn, each taking its data
+from a one-hot pointer that shifts on outp or outn. A done register after
+the LSB and an armed register, set by the channel's first sampling window
+after reset, stop the comparator.
 
 ## Ports
 
@@ -39,9 +43,11 @@ and Verilator.
 | vdd, vss | supply | 1.2 V, shared by the analog blocks and the logic |
 
 A code leaves on dout at the rising clk edge 30 ns after its sample. An
-input beyond full scale gives code 0 or 255. If a comparison has not resolved
-when its channel samples again, the conversion ends with that bit at its
-pre-installed 1 and the bits below it at 0.
+input beyond full scale gives code 0 or 255. Each channel's code is taken
+when the other channel's sampling window ends, 20 ns after its own sampling
+window ended and 0.4 ns before it samples again. If a comparison has not
+resolved by then, the code keeps that bit at its pre-installed 1 and the
+bits below it at 0.
 
 While rst_n is low, both phases are low, both bootstrap capacitors charge and
 dout holds 128. When rst_n rises, channel B opens its first sampling window
@@ -52,52 +58,49 @@ from a falling clk edge, or channel B's first window is short.
 
 ## Results
 
-Figures come from the transistor schematic. The runs are **ci1**, the whole
-`.ci/run` of commit 426902a in a fresh clone (staircase, ripple and noise;
-its start-up runs were too short and it ended SIGNOFF FAIL), and **ci2**, the
-whole `.ci/run` of commit 9a05483 in a fresh clone (start-up and power, and
-the spec check, which ended OPEN; it ended FAIL on the planted fault, whose
-start-up run at ff_cold stopped with a collapsed time step). Both have the
-same comparator and benches for the rows that they give here. **scratch**
-runs are one bench at one corner on the working tree of commit 9a05483
-(`signoff sim`); **sweep** is the sndr records of commit 98ef876, one record
-a core on the 8-core machine, those that collapse at reltol=3e-4 run at
-1e-4 as the sndr bench's second setting does.
+Figures come from the transistor schematic. **scratch** runs are one bench
+at one corner (`signoff sim`) on the working tree of this design, with trap
+at the sign-off setting, eight to eleven runs at once on the 8-core machine;
+the staircase runs had a largest time step of 0.5 ns, the ripple runs
+50 ps, as every deck now has. **sweep** is the sndr records of commit
+98ef876, on the previous comparator and logic. The whole CI run of this
+design is named in the closing lines of this section.
 
 | Row | Limit | Figure | Corners and samples | Run |
 |---|---|---|---|---|
-| convert_typical | at most 1 LSB | 0.52 LSB | tt | ci1 |
-| convert_corners | at most 1.5 LSB | 0.52 LSB worst (tt; 0.51 at ff_cold, 0.44 at ss_hot and ss_cold) | every corner | ci1 |
-| startup | at most 4 samples | 0, and each channel's first code exactly the input's | every corner | ci2 |
-| sndr_typical | at least 45 dB | 51.11 dB (at reltol=1e-4) | tt | sweep |
-| sndr_corners | at least 43.5 dB | 44.33 dB worst (ss_cold sample 1; 49.22 to 50.17 at the other six records); tt sample 2 stopped, no figure | tt, ss_hot, ss_cold, ff_cold with 2 samples | sweep |
-| supply_spur | at most -45 dBFS | -54.5 dBFS worst (ss_hot; -58.2 at tt, -56.5 at ss_cold); ff_cold stopped at 404 ns | every corner | ci1 |
-| thermal_noise | at most 0.9 mV | 0.47 mV (kT/C from the DAC schematic) | ss_hot | ci1 |
-| offset_sigma_a, offset_sigma_b, offset_trimmed | 4, 4 and 0.6 mV | sigma 2.69 mV (A) and 2.34 mV (B); trimmed 0.42 mV worst sample (0.13 to 0.42) | tt, 16 samples | scratch (`signoff sim signoff/taisamp.toml offset noise`) |
-| testmode_code | at most 1 code | 1 code at tt with the shorter re-arm timer; other corners not run on this design | tt | scratch |
-| power | at most 1.5 mW | 0.357 mW analog (0.340 supply, 0.017 references); logic not yet measured | tt | ci2 |
+| convert_typical | at most 1 LSB | 0.55 LSB | tt | scratch |
+| convert_corners | at most 1.5 LSB | 0.55 LSB worst (tt; 0.51 at ff_cold, 0.44 at ss_hot and ss_cold) | every corner | scratch |
+| startup | at most 4 samples | 0, and each channel's first code exactly the input's, with the new logic and the previous comparator | tt | scratch |
+| sndr_typical | at least 45 dB | 51.11 dB (at reltol=1e-4) on the previous comparator and logic | tt | sweep |
+| sndr_corners | at least 43.5 dB | 44.33 dB worst on the previous comparator and logic, lowered by two DAC steps that d_cosim lost | tt, ss_hot, ss_cold, ff_cold with 2 samples | sweep |
+| supply_spur | at most -45 dBFS | -52.9 dBFS worst (ff_cold; -55.9 at tt, -57.9 at ss_hot, -58.1 at ss_cold) | every corner | scratch |
+| thermal_noise | at most 0.9 mV | 0.47 mV (kT/C from the DAC schematic) | ss_hot | scratch |
+| offset_sigma_a, offset_sigma_b, offset_trimmed | 4, 4 and 0.6 mV | sigma 2.68 mV (A) and 2.32 mV (B); trimmed 0.42 mV worst sample (0.03 to 0.42) | tt, 16 samples | scratch |
+| testmode_code | at most 1 code | not run on this design | | |
+| power | at most 1.5 mW | 0.357 mW analog on the previous comparator and logic (CI run of commit 9a05483); logic not yet measured | tt | |
 | model_match, model_noise | | not built yet | | |
 | logic_bench, logic_reset, flow rows | | not built yet | | |
 
-The staircase also prints the conversion time (13.7 ns at tt, 16.4 ns at
-ss_hot, 15.6 ns at ss_cold, 12.1 ns at ff_cold, against 18 ns), the
+The staircase also prints the conversion time (12.8 ns at tt, 17.5 ns at
+ss_hot, 18.4 ns at ss_cold, 10.1 ns at ff_cold, against 18 ns) and the
 top-plate common mode at the first comparison (529 to 535 mV at tt, 545 to
-559 mV at the slow corners, 512 to 520 mV at ff_cold) and the least settling
-margin against the settled level (0.52 ns at tt, 0.14 ns at ss_hot, 0.25 ns
-at ss_cold, 0.14 ns at ff_cold, against 0.1 ns), all from ci1. The
+559 mV at the slow corners, 512 to 522 mV at ff_cold). At ss_cold a
+conversion runs past the 18 ns deadline, but the code is taken 20 ns after
+phi falls, so every code is the converted one; the pending list keeps the
+item. The least settling margin against the settled level is 0.29 ns at
+tt and 0.35 ns at ff_cold; at ss_hot and ss_cold the measure reports one
+comparison each as unsettled where the waves show the step settled, and
+every other margin at ss_cold is at least 0.51 ns (pending list). The
 full-scale range is 0.810 Vpp at tt (316 codes a volt), so the 0.8 Vpp input
 sits at -0.1 dBFS, and the pending list asks for a wider reference span.
 
-In the sweep the worst record, ss_cold sample 1, lost 5.7 dB to two codes
-of channel A that came out 4 high at the ends of the range, where the DAC
-skipped its 4-LSB step (50.05 dB with those two codes 4 lower; Design
-failures); in the other records the largest
-error term is the fs/2 tone of the channels' trimmed offsets (-58.4 dBFS at
-tt sample 1, -59.0 at ss_hot sample 1) or a single spur (-60.5 dBFS at
-tt). On an earlier comparator the tt record agreed within 0.02 dB between
-reltol=3e-4 and 1e-4 (commit 9658af9); no record of this one has been run
-at both. Rows not yet met, and parts not yet built, are listed in
-`signoff/pending`, which CI prints.
+The sndr records that had stopped or lost a DAC step on the previous design
+ran through on this one with trap at the sign-off setting, each cut to
+where it had failed (tt to 1.0 us, tt sample 1 to 0.3 us, ss_cold sample 1
+to 1.56 us), and every conversion in them took one DAC step for each bit
+and gave the code that its steps spell (Design failures). No whole record
+of this design has been run yet. Rows not yet met, and parts not yet
+built, are listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -112,12 +115,15 @@ and stay on the pending list.
 ## Simulation cost
 
 Every run is one ngspice thread at reltol=3e-4, the setting that the
-Simulator settings document shows to agree with reltol=1e-4. The staircase,
-ripple, power and test-mode decks integrate with gear, which costs about 1.6
-times as much as trap; the command benches integrate with trap and repeat
-with gear a simulation whose trap time step collapses, except the sndr
-bench, which repeats a collapsed record at reltol=1e-4 (Simulator settings):
-at reltol=3e-4 four of its nine records collapsed on this design.
+Simulator settings document shows to agree with reltol=1e-4, and every
+slice run integrates with trap. A run whose time step collapses is never
+run again at another setting: each deck prints `collapsed_runs`, the command
+benches print it with `gear_runs`, and project rows in
+`signoff/taisamp.toml` and `bench/sweeps/sweeps.toml` hold both at 0. Two
+changes ended the collapses that forced gear and finer tolerances before.
+Marker bridges on the logic's inputs keep d_cosim from losing events, and
+the comparator's re-arm timer ends in a regenerative stage instead of a
+slow resistor-loaded detector (Simulator settings, Design review).
 
 The cost of a slice run depends on the machine. On the 8-core, 2.0 GHz
 machine of this design's runs, a converting slice run takes 1.9 to 2.3
@@ -159,7 +165,14 @@ machine like the one of this design's runs. Give `make check` and
 time-outs count wall time, so runs that share cores stop unfinished.
 
 `make test` runs the unit tests of the measurement code alone, and
-`make build` netlists the cells and builds the co-simulated logic. While you
+`make build` netlists the cells and builds the co-simulated logic.
+`make synth` maps the logic onto the kit's typical standard cells with
+Yosys and fails on a latch or an unmapped cell. `make lossless` drives the
+logic interface of the slice benches (bridges, marker bridges and d_cosim,
+no transistors) with input edges 1 ps to 2 ns apart and forced rejected
+time steps, compares every logic output edge with Verilator alone, and fails
+unless it prints `mismatches = 0` and a copy without the marker bridges
+loses edges. `make check` runs both. While you
 design, `signoff sim signoff/taisamp.toml BENCH --corner tt` runs one slice
 bench at one corner (`bench/sweeps/sweeps.toml` for sndr and testmode), and
 `make block BENCH=comparator_trim CORNER=ss_cold` runs one block bench of
@@ -197,7 +210,7 @@ start-up runs (551 s of wall time in ci2).
 |---|---|---|
 | staircase | convert_typical, convert_corners | 32 DC levels and one beyond each end, alternating channels; prints max_error_lsb (failed when the fitted gain is not within 25 % of nominal or an end code is missing), conversion_ns, the top-plate common mode at the first comparison and the least settling margin |
 | startup | startup | supply ramp over 100 ns, reset released at 150 ns, fixed input; prints the first sample from which every code of both channels lies within 2 codes of the input's code, and each channel's first code against it |
-| sndr | sndr_typical, sndr_corners | one transient: the test-mode trim search, paused between trials to set the trim pins, then a coherent 128-point record at bin 61 from two samples after test mode is left; prints each channel's gain and offset from a sine fit, gear_runs and fine_runs |
+| sndr | sndr_typical, sndr_corners | one transient: the test-mode trim search, paused between trials to set the trim pins, then a coherent 128-point record at bin 61 from two samples after test mode is left; prints each channel's gain and offset from a sine fit, gear_runs and collapsed_runs |
 | ripple | supply_spur | 30 mVpp at 3.125 MHz on vdd with a full-range input at 20.3 MHz, 32-point record (two ripple periods) |
 | noise | thermal_noise | .noise on the comparator in its integration phase, T_int from a transient, kT/C of the DAC |
 | offset | offset_sigma_a, offset_sigma_b, offset_trimmed | DC bisection of each channel's offset, the test-mode trim search, bisection of the residual and of both neighbouring codes |
