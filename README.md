@@ -58,48 +58,52 @@ from a falling clk edge, or channel B's first window is short.
 
 ## Results
 
-Figures come from the transistor schematic. **scratch** runs are one bench
-at one corner (`signoff sim`) on the working tree of this design, with trap
-at the sign-off setting, eight to eleven runs at once on the 8-core machine;
-the staircase runs had a largest time step of 0.5 ns, the ripple runs
-50 ps, as every deck now has. **sweep** is the sndr records of commit
-98ef876, on the previous comparator and logic. The whole CI run of this
-design is named in the closing lines of this section.
+Figures come from the transistor schematic. **ci** is the whole `.ci/run`
+of commit f4a1c29 in a fresh clone on the 8-core machine of this design's
+runs, with the machine to itself; its spec check ended OPEN with 14 of 25
+items met and the rest on the pending list. **scratch** runs are one bench
+at one corner (`signoff sim`) on the working tree before that commit.
+**sweep** is the sndr records of commit 98ef876, on the previous comparator
+and logic.
 
 | Row | Limit | Figure | Corners and samples | Run |
 |---|---|---|---|---|
-| convert_typical | at most 1 LSB | 0.55 LSB | tt | scratch |
-| convert_corners | at most 1.5 LSB | 0.55 LSB worst (tt; 0.51 at ff_cold, 0.44 at ss_hot and ss_cold) | every corner | scratch |
-| startup | at most 4 samples | 0, and each channel's first code exactly the input's, with the new logic and the previous comparator | tt | scratch |
+| convert_typical | at most 1 LSB | 0.82 LSB | tt | ci |
+| convert_corners | at most 1.5 LSB | 0.82 LSB worst (tt; 0.53 at ff_cold, 0.44 at ss_hot and ss_cold) | every corner | ci |
+| startup | at most 4 samples | 0, and each channel's first code exactly the input's | every corner | ci |
 | sndr_typical | at least 45 dB | 51.11 dB (at reltol=1e-4) on the previous comparator and logic | tt | sweep |
 | sndr_corners | at least 43.5 dB | 44.33 dB worst on the previous comparator and logic, lowered by two DAC steps that d_cosim lost | tt, ss_hot, ss_cold, ff_cold with 2 samples | sweep |
-| supply_spur | at most -45 dBFS | -52.9 dBFS worst (ff_cold; -55.9 at tt, -57.9 at ss_hot, -58.1 at ss_cold) | every corner | scratch |
-| thermal_noise | at most 0.9 mV | 0.47 mV (kT/C from the DAC schematic) | ss_hot | scratch |
-| offset_sigma_a, offset_sigma_b, offset_trimmed | 4, 4 and 0.6 mV | sigma 2.68 mV (A) and 2.32 mV (B); trimmed 0.42 mV worst sample (0.03 to 0.42) | tt, 16 samples | scratch |
+| supply_spur | at most -45 dBFS | -52.9 dBFS worst (ff_cold; -55.9 at tt, -57.9 at ss_hot, -58.1 at ss_cold) | every corner | ci |
+| thermal_noise | at most 0.9 mV | 0.47 mV (kT/C from the DAC schematic) | ss_hot | ci |
+| offset_sigma_a, offset_sigma_b, offset_trimmed | 4, 4 and 0.6 mV | sigma 2.68 mV (A) and 2.32 mV (B); trimmed 0.42 mV worst sample (0.03 to 0.42) | tt, 16 samples | ci |
 | testmode_code | at most 1 code | not run on this design | | |
-| power | at most 1.5 mW | 0.357 mW analog on the previous comparator and logic (CI run of commit 9a05483); logic not yet measured | tt | |
+| power | at most 1.5 mW | 0.343 mW analog (0.326 supply, 0.017 references); logic not yet measured | tt | ci |
 | model_match, model_noise | | not built yet | | |
 | logic_bench, logic_reset, flow rows | | not built yet | | |
 
-The staircase also prints the conversion time (12.8 ns at tt, 17.5 ns at
+The staircase also prints the conversion time (12.9 ns at tt, 17.5 ns at
 ss_hot, 18.4 ns at ss_cold, 10.1 ns at ff_cold, against 18 ns) and the
 top-plate common mode at the first comparison (529 to 535 mV at tt, 545 to
-559 mV at the slow corners, 512 to 522 mV at ff_cold). At ss_cold a
-conversion runs past the 18 ns deadline, but the code is taken 20 ns after
-phi falls, so every code is the converted one; the pending list keeps the
-item. The least settling margin against the settled level is 0.29 ns at
-tt and 0.35 ns at ff_cold; at ss_hot and ss_cold the measure reports one
-comparison each as unsettled where the waves show the step settled, and
-every other margin at ss_cold is at least 0.51 ns (pending list). The
-full-scale range is 0.810 Vpp at tt (316 codes a volt), so the 0.8 Vpp input
-sits at -0.1 dBFS, and the pending list asks for a wider reference span.
+559 mV at the slow corners, 512 to 522 mV at ff_cold), from ci. At ss_cold
+a conversion runs past the 18 ns deadline, but the code is taken 20 ns
+after phi falls, so every code is the converted one; the pending list keeps
+the item. The least settling margin against the settled level is 0.28 ns at
+tt, 0.52 ns at ss_cold and 0.34 ns at ff_cold; at ss_hot the measure
+reports one comparison as unsettled where the waves show the step settled
+(pending list). The full-scale range is 0.810 Vpp at tt (316 codes a volt),
+so the 0.8 Vpp input sits at -0.1 dBFS, and the pending list asks for a
+wider reference span.
+
+With a largest time step of 0.5 ns in place of 50 ps, the staircase at tt
+gave 0.55 LSB (scratch): four of its 34 codes differ by one, each near a
+code edge.
 
 The sndr records that had stopped or lost a DAC step on the previous design
 ran through on this one with trap at the sign-off setting, each cut to
 where it had failed (tt to 1.0 us, tt sample 1 to 0.3 us, ss_cold sample 1
 to 1.56 us), and every conversion in them took one DAC step for each bit
-and gave the code that its steps spell (Design failures). No whole record
-of this design has been run yet. Rows not yet met, and parts not yet
+and gave the code that its steps spell (scratch, Design failures). No whole
+record of this design has been run yet. Rows not yet met, and parts not yet
 built, are listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
@@ -126,24 +130,22 @@ the comparator's re-arm timer ends in a regenerative stage instead of a
 slow resistor-loaded detector (Simulator settings, Design review).
 
 The cost of a slice run depends on the machine. On the 8-core, 2.0 GHz
-machine of this design's runs, a converting slice run takes 1.9 to 2.3
-seconds of analysis a simulated nanosecond (31 to 39 minutes a microsecond)
-with eight runs at once (Benches); the CI
-run of commit 74fae92 took about a quarter of that on the machine of its
-session, with an older comparator and fewer capacitor instances. At this
-rate the sndr bench's nine 2.87 us records and the test mode's four 3.11 us
-runs need about 1,100 CPU-minutes, more than the 960 that a 120-minute CI
-run has on 8 cores. None of the looser settings in the Simulator settings
-document kept the sampled value within 1 mV of reltol=1e-4, so the lever
-left is a slice with fewer devices and events.
+machine of this design's runs, a slice run takes 24 to 33 CPU-minutes a
+simulated microsecond with eight runs at once (1.4 to 2.0 seconds of
+analysis a nanosecond; Benches). At this rate the sndr bench's nine
+2.87 us records and the test mode's four 3.11 us runs need about 1,250
+CPU-minutes, more than the 960 that a 120-minute CI run has on 8 cores. None
+of the looser settings in the Simulator settings document kept the sampled
+value within 1 mV of reltol=1e-4, so the lever left is a slice with fewer
+devices and events.
 
 CI therefore runs every bench but those two, one run a core
 (SIGNOFF_JOBS=8), and each run no longer than its row needs: the ripple
 record holds 32 codes (two ripple periods) and the power run averages 16
-periods. The whole `.ci/run` of commit d45aedf took 84 minutes in a fresh
-clone on that machine, with the machine to itself (70 in the spec check and
-13 in the planted fault's four start-up runs), above the 60 minutes aimed
-at. The sndr and testmode benches run from
+periods. The whole `.ci/run` of commit f4a1c29 took 74 minutes in a fresh
+clone on that machine, with the machine to itself (59 in the spec check and
+14 in the planted fault's four start-up runs), above the 30 minutes
+aimed at. The sndr and testmode benches run from
 `bench/sweeps/sweeps.toml`, with the same cells and setting: `make sweeps`
 runs them at the corners and samples that their rows name, and `make sndr`
 runs the tt record alone. Their rows stand on the pending list with the
@@ -190,21 +192,24 @@ Each bench is a plain ngspice deck in `bench/` (with a post script where it
 needs one) or a Python command bench. The table gives the runs, the
 simulated time that they ran and the seconds of analysis that ngspice
 reports for them (`rusage`; with one run a core, close to CPU seconds), from
-the CI runs of commits 426902a (ci1) and 9a05483 (ci2) on the 8-core
-machine of this design's runs, read with `bench/bench_times.py` from their
-run folders and from each run's log. The ripple runs include the one at
-ff_cold that stopped 404 ns into its 810 ns. The noise bench runs three
-short decks in 16 CPU-seconds, and the planted fault reruns the four
-start-up runs (551 s of wall time in ci2).
+the whole CI run of commit f4a1c29 on the 8-core machine of this design's
+runs, read with `bench/bench_times.py` from its run folders. The noise bench
+runs three short decks in a few CPU-seconds, and the planted fault reruns
+the four start-up runs.
 
-| Bench | Runs | Simulated (us) | Analysis (s) | s per ns | Run |
+| Bench | Runs | Simulated (us) | Analysis (s) | CPU-min per us | Run |
 |---|---|---|---|---|---|
-| offset | 16 | 3.14 | 5906 | 1.9 | ci1 |
-| power | 1 | 0.70 | 1426 | 2.0 | ci2 |
-| ripple | 4 | 2.83 | 6505 | 2.3 | ci1 |
-| staircase | 4 | 3.32 | 7699 | 2.3 | ci1 |
-| startup | 4 | 2.00 | 2262 | 1.1 | ci2 |
-| all | 29 | 11.99 | 23798 | 2.0 | |
+| offset | 16 | 3.14 | 7320 | 38.9 | ci |
+| power | 1 | 0.38 | 693 | 30.4 | ci |
+| ripple | 4 | 3.24 | 6305 | 32.4 | ci |
+| staircase | 4 | 3.32 | 6571 | 33.0 | ci |
+| startup | 4 | 2.00 | 2877 | 24.0 | ci |
+| all | 29 | 12.08 | 23765 | 32.8 | |
+
+Against the CI runs of the previous design, which integrated the staircase,
+ripple and power decks with gear, the staircase costs 0.85 times as much
+for the same 3.32 us, and the ripple bench now runs all four corners to
+their end in less CPU than the earlier three and a half.
 
 | Bench | Rows | What it does |
 |---|---|---|
