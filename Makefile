@@ -89,18 +89,17 @@ test:
 
 # the logic interface against Verilator alone on close input edges, then a
 # copy without its marker bridges, which must lose edges; both from the RTL
-# as it stands, built here and never in build/cosim
+# as it stands
 LOSSLESS := $(BUILD)/lossless
-LOSSLESS_RTL = $(wildcard rtl/*.sv)
 LOSSLESS_RUNS := markers missing_markers
 .PHONY: lossless
-lossless: $(LOSSLESS)/taisamp_cosim.so $(LOSSLESS)/reference/lossless_reference
+lossless: $(BUILD)/cosim/taisamp_cosim.so $(LOSSLESS)/reference/lossless_reference
 	$(PYTHON) bench/make_lossless.py $(LOSSLESS)
 	$(LOSSLESS)/reference/lossless_reference $(LOSSLESS)/lossless_vectors.txt > $(LOSSLESS)/reference.txt
 	@for run in $(LOSSLESS_RUNS); do \
 	  rm -rf $(LOSSLESS)/$$run && mkdir -p $(LOSSLESS)/$$run/bench/common $(LOSSLESS)/$$run/build/cosim && \
 	  cp bench/common/logic_interface.inc $(LOSSLESS)/$$run/bench/common/ && \
-	  cp $(LOSSLESS)/taisamp_cosim.so $(LOSSLESS)/$$run/build/cosim/ && \
+	  cp $(BUILD)/cosim/taisamp_cosim.so $(LOSSLESS)/$$run/build/cosim/ && \
 	  cp $(LOSSLESS)/lossless_input.inc $(LOSSLESS)/$$run/ || exit 1; \
 	done
 	patch -s -p1 -d $(LOSSLESS)/missing_markers < tests/faults/missing_markers.patch
@@ -112,19 +111,10 @@ lossless: $(LOSSLESS)/taisamp_cosim.so $(LOSSLESS)/reference/lossless_reference
 	test $$fault = 0 || echo "lossless: the copy without markers did not show lost edges"; \
 	test $$status = 0 -a $$fault = 0
 
-# vlnggen names its output after a .v file, so the hidden '.so' is renamed
-$(LOSSLESS)/taisamp_cosim.so: $(LOSSLESS_RTL)
-	@rm -rf $(LOSSLESS)/cosim && mkdir -p $(LOSSLESS)/cosim
-	cd $(LOSSLESS)/cosim && ngspice vlnggen $(abspath $(LOSSLESS_RTL)) > vlnggen.log 2>&1
-	@test -f $(LOSSLESS)/cosim/.so || { tail -20 $(LOSSLESS)/cosim/vlnggen.log; exit 1; }
-	@grep -h VL_DATA $(LOSSLESS)/cosim/_obj_dir/inputs.h $(LOSSLESS)/cosim/_obj_dir/outputs.h | tr -d ' ' > $(LOSSLESS)/cosim/ports.txt
-	@printf 'VL_DATA(8,logic_in,7,0)\nVL_DATA(8,dout,7,0)\nVL_DATA(,control_n,29,0)\n' | cmp -s - $(LOSSLESS)/cosim/ports.txt || { echo "unexpected d_cosim port order:"; cat $(LOSSLESS)/cosim/ports.txt; exit 1; }
-	mv $(LOSSLESS)/cosim/.so $@
-
-$(LOSSLESS)/reference/lossless_reference: bench/lossless_reference.cpp $(LOSSLESS_RTL)
+$(LOSSLESS)/reference/lossless_reference: bench/lossless_reference.cpp $(RTL)
 	@rm -rf $(LOSSLESS)/reference && mkdir -p $(LOSSLESS)/reference
 	verilator --cc --exe --build --top-module taisamp_cosim -Mdir $(LOSSLESS)/reference -o lossless_reference \
-	  $(LOSSLESS_RTL) bench/lossless_reference.cpp > $(LOSSLESS)/reference/verilator.log 2>&1 || { tail -20 $(LOSSLESS)/reference/verilator.log; exit 1; }
+	  $(RTL) bench/lossless_reference.cpp > $(LOSSLESS)/reference/verilator.log 2>&1 || { tail -20 $(LOSSLESS)/reference/verilator.log; exit 1; }
 
 # the sndr and testmode rows outside CI, at the corners and samples that
 # their rows name: the nine sndr records and the four test-mode runs
