@@ -96,7 +96,10 @@ wider reference span.
 
 With a largest time step of 0.5 ns in place of 50 ps, the staircase at tt
 gave 0.55 LSB (scratch): four of its 34 codes differ by one, each near a
-code edge.
+code edge. At reltol=1e-4 with 50 ps it gave 0.52 LSB (scratch), agreeing
+with the 0.5 ns run on three of those four codes and with ci on one, so
+the 0.82 LSB of ci holds about 0.3 LSB of simulator tolerance at levels
+near a code edge.
 
 The sndr records that had stopped or lost a DAC step on the previous design
 ran through on this one with trap at the sign-off setting, each cut to
