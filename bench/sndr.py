@@ -34,6 +34,7 @@ TRIM_BITS = 5
 
 NODES = CODE_NODES + ["outp_a", "outn_a", "outp_b", "outn_b", "xdut.tm"]
 
+
 def deck(env):
     """The slice through signoff's header and netlist, in test mode from
     the start, with the record's sine already on the input."""
