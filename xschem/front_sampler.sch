@@ -36,18 +36,18 @@ C {lab_pin.sym} 940 0 0 0 {name=p20 lab=clk_bar}
 C {lab_pin.sym} 980 30 0 1 {name=p21 lab=clk_buf}
 C {lab_pin.sym} 980 0 0 1 {name=p22 lab=vdd}
 T {turn-on phase} 1030 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MN3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=p23 lab=clk_reset}
 C {lab_pin.sym} 1260 0 0 0 {name=p24 lab=clk_late}
 C {lab_pin.sym} 1300 30 0 1 {name=p25 lab=vss}
 C {lab_pin.sym} 1300 0 0 1 {name=p26 lab=vss}
-T {slow fall: plate held at turn-on} 1350 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong: clk_reset not kicked past the rails} 1350 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=p27 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=p28 lab=clk_late}
 C {lab_pin.sym} 1620 30 0 1 {name=p29 lab=clk_reset}
 C {lab_pin.sym} 1620 0 0 1 {name=p30 lab=vdd}
-T {fast rise once gate is off} 1670 -60 0 0 0.15 0.15 {}
+T {fast rise once gate is off, small kick} 1670 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MSp l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=p31 lab=inp}
 C {lab_pin.sym} -20 240 0 0 {name=p32 lab=gate_p}
@@ -58,12 +58,12 @@ C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=CBp model=cap_cmim w=18.4u l=18.4u 
 C {lab_pin.sym} 320 210 0 1 {name=p35 lab=boost_top_p}
 C {lab_pin.sym} 320 270 0 1 {name=p36 lab=boost_bottom_p}
 T {0.52 pF boost: Ron with late plate reset} 390 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 240 0 0 {name=MCp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 240 0 0 {name=MCp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 210 0 1 {name=p37 lab=boost_top_p}
 C {lab_pin.sym} 620 240 0 0 {name=p38 lab=gate_p}
 C {lab_pin.sym} 660 270 0 1 {name=p39 lab=vdd}
 C {lab_pin.sym} 660 240 0 1 {name=p40 lab=boost_top_p}
-T {recharge in off phase} 710 180 0 0 0.15 0.15 {}
+T {recharge; 2u feeds turn-on from vdd} 710 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=MGp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 210 0 1 {name=p41 lab=boost_top_p}
 C {lab_pin.sym} 940 240 0 0 {name=p42 lab=pgate_p}
@@ -76,12 +76,12 @@ C {lab_pin.sym} 1260 240 0 0 {name=p46 lab=gate_p}
 C {lab_pin.sym} 1300 270 0 1 {name=p47 lab=boost_bottom_p}
 C {lab_pin.sym} 1300 240 0 1 {name=p48 lab=well_p}
 T {lifts bottom plate} 1350 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MNp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MNp l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 210 0 1 {name=p49 lab=boost_bottom_p}
 C {lab_pin.sym} 1580 240 0 0 {name=p50 lab=clk_reset}
 C {lab_pin.sym} 1620 270 0 1 {name=p51 lab=vss}
 C {lab_pin.sym} 1620 240 0 1 {name=p52 lab=vss}
-T {plate reset after gate is off} 1670 180 0 0 0.15 0.15 {}
+T {plate reset; 4u holds it near vss at turn-on} 1670 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MAp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=p53 lab=pgate_p}
 C {lab_pin.sym} -20 480 0 0 {name=p54 lab=gate_p}
@@ -134,12 +134,12 @@ C {sg13g2_pr/cap_cmim.sym} 640 720 0 0 {name=CBn model=cap_cmim w=18.4u l=18.4u 
 C {lab_pin.sym} 640 690 0 1 {name=p85 lab=boost_top_n}
 C {lab_pin.sym} 640 750 0 1 {name=p86 lab=boost_bottom_n}
 T {0.52 pF boost: Ron with late plate reset} 710 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=MCn l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=MCn l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 690 0 1 {name=p87 lab=boost_top_n}
 C {lab_pin.sym} 940 720 0 0 {name=p88 lab=gate_n}
 C {lab_pin.sym} 980 750 0 1 {name=p89 lab=vdd}
 C {lab_pin.sym} 980 720 0 1 {name=p90 lab=boost_top_n}
-T {recharge in off phase} 1030 660 0 0 0.15 0.15 {}
+T {recharge; 2u feeds turn-on from vdd} 1030 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 720 0 0 {name=MGn l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 690 0 1 {name=p91 lab=boost_top_n}
 C {lab_pin.sym} 1260 720 0 0 {name=p92 lab=pgate_n}
@@ -152,12 +152,12 @@ C {lab_pin.sym} 1580 720 0 0 {name=p96 lab=gate_n}
 C {lab_pin.sym} 1620 750 0 1 {name=p97 lab=boost_bottom_n}
 C {lab_pin.sym} 1620 720 0 1 {name=p98 lab=well_n}
 T {lifts bottom plate} 1670 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MNn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MNn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=p99 lab=boost_bottom_n}
 C {lab_pin.sym} -20 960 0 0 {name=p100 lab=clk_reset}
 C {lab_pin.sym} 20 990 0 1 {name=p101 lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=p102 lab=vss}
-T {plate reset after gate is off} 70 900 0 0 0.15 0.15 {}
+T {plate reset; 4u holds it near vss at turn-on} 70 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 960 0 0 {name=MAn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 930 0 1 {name=p103 lab=pgate_n}
 C {lab_pin.sym} 300 960 0 0 {name=p104 lab=gate_n}

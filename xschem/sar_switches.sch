@@ -39,18 +39,18 @@ C {lab_pin.sym} 940 0 0 0 {name=p23 lab=phi_a_bar}
 C {lab_pin.sym} 980 30 0 1 {name=p24 lab=phi_a_buf}
 C {lab_pin.sym} 980 0 0 1 {name=p25 lab=vdd}
 T {turn-on phase} 1030 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MN3a l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MN3a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=p26 lab=phi_a_reset}
 C {lab_pin.sym} 1260 0 0 0 {name=p27 lab=phi_a_late}
 C {lab_pin.sym} 1300 30 0 1 {name=p28 lab=vss}
 C {lab_pin.sym} 1300 0 0 1 {name=p29 lab=vss}
-T {slow fall: plate held at turn-on} 1350 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP3a l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong: clk_reset not kicked past the rails} 1350 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP3a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=p30 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=p31 lab=phi_a_late}
 C {lab_pin.sym} 1620 30 0 1 {name=p32 lab=phi_a_reset}
 C {lab_pin.sym} 1620 0 0 1 {name=p33 lab=vdd}
-T {fast rise once gate is off} 1670 -60 0 0 0.15 0.15 {}
+T {fast rise once gate is off, small kick} 1670 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MSap l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=p34 lab=mid_p}
 C {lab_pin.sym} -20 240 0 0 {name=p35 lab=gate_ap}
@@ -61,12 +61,12 @@ C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=CBap model=cap_cmim w=16.2u l=16.2u
 C {lab_pin.sym} 320 210 0 1 {name=p38 lab=boost_top_ap}
 C {lab_pin.sym} 320 270 0 1 {name=p39 lab=boost_bottom_ap}
 T {0.41 pF boost: Ron with late plate reset} 390 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 240 0 0 {name=MCap l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 240 0 0 {name=MCap l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 210 0 1 {name=p40 lab=boost_top_ap}
 C {lab_pin.sym} 620 240 0 0 {name=p41 lab=gate_ap}
 C {lab_pin.sym} 660 270 0 1 {name=p42 lab=vdd}
 C {lab_pin.sym} 660 240 0 1 {name=p43 lab=boost_top_ap}
-T {recharge in off phase} 710 180 0 0 0.15 0.15 {}
+T {recharge; 2u feeds turn-on from vdd} 710 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 240 0 0 {name=MGap l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 210 0 1 {name=p44 lab=boost_top_ap}
 C {lab_pin.sym} 940 240 0 0 {name=p45 lab=pgate_ap}
@@ -79,12 +79,12 @@ C {lab_pin.sym} 1260 240 0 0 {name=p49 lab=gate_ap}
 C {lab_pin.sym} 1300 270 0 1 {name=p50 lab=boost_bottom_ap}
 C {lab_pin.sym} 1300 240 0 1 {name=p51 lab=well_ap}
 T {lifts bottom plate} 1350 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MNap l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=MNap l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 210 0 1 {name=p52 lab=boost_bottom_ap}
 C {lab_pin.sym} 1580 240 0 0 {name=p53 lab=phi_a_reset}
 C {lab_pin.sym} 1620 270 0 1 {name=p54 lab=vss}
 C {lab_pin.sym} 1620 240 0 1 {name=p55 lab=vss}
-T {plate reset after gate is off} 1670 180 0 0 0.15 0.15 {}
+T {plate reset; 4u holds it near vss at turn-on} 1670 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MAap l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=p56 lab=pgate_ap}
 C {lab_pin.sym} -20 480 0 0 {name=p57 lab=gate_ap}
@@ -137,12 +137,12 @@ C {sg13g2_pr/cap_cmim.sym} 640 720 0 0 {name=CBan model=cap_cmim w=16.2u l=16.2u
 C {lab_pin.sym} 640 690 0 1 {name=p88 lab=boost_top_an}
 C {lab_pin.sym} 640 750 0 1 {name=p89 lab=boost_bottom_an}
 T {0.41 pF boost: Ron with late plate reset} 710 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=MCan l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=MCan l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 690 0 1 {name=p90 lab=boost_top_an}
 C {lab_pin.sym} 940 720 0 0 {name=p91 lab=gate_an}
 C {lab_pin.sym} 980 750 0 1 {name=p92 lab=vdd}
 C {lab_pin.sym} 980 720 0 1 {name=p93 lab=boost_top_an}
-T {recharge in off phase} 1030 660 0 0 0.15 0.15 {}
+T {recharge; 2u feeds turn-on from vdd} 1030 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 720 0 0 {name=MGan l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 690 0 1 {name=p94 lab=boost_top_an}
 C {lab_pin.sym} 1260 720 0 0 {name=p95 lab=pgate_an}
@@ -155,12 +155,12 @@ C {lab_pin.sym} 1580 720 0 0 {name=p99 lab=gate_an}
 C {lab_pin.sym} 1620 750 0 1 {name=p100 lab=boost_bottom_an}
 C {lab_pin.sym} 1620 720 0 1 {name=p101 lab=well_an}
 T {lifts bottom plate} 1670 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MNan l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MNan l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=p102 lab=boost_bottom_an}
 C {lab_pin.sym} -20 960 0 0 {name=p103 lab=phi_a_reset}
 C {lab_pin.sym} 20 990 0 1 {name=p104 lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=p105 lab=vss}
-T {plate reset after gate is off} 70 900 0 0 0.15 0.15 {}
+T {plate reset; 4u holds it near vss at turn-on} 70 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 960 0 0 {name=MAan l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 930 0 1 {name=p106 lab=pgate_an}
 C {lab_pin.sym} 300 960 0 0 {name=p107 lab=gate_an}
@@ -227,18 +227,18 @@ C {lab_pin.sym} 1580 1200 0 0 {name=p147 lab=phi_b_bar}
 C {lab_pin.sym} 1620 1230 0 1 {name=p148 lab=phi_b_buf}
 C {lab_pin.sym} 1620 1200 0 1 {name=p149 lab=vdd}
 T {turn-on phase} 1670 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MN3b l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MN3b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=p150 lab=phi_b_reset}
 C {lab_pin.sym} -20 1440 0 0 {name=p151 lab=phi_b_late}
 C {lab_pin.sym} 20 1470 0 1 {name=p152 lab=vss}
 C {lab_pin.sym} 20 1440 0 1 {name=p153 lab=vss}
-T {slow fall: plate held at turn-on} 70 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1440 0 0 {name=MP3b l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong: clk_reset not kicked past the rails} 70 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1440 0 0 {name=MP3b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1410 0 1 {name=p154 lab=vdd}
 C {lab_pin.sym} 300 1440 0 0 {name=p155 lab=phi_b_late}
 C {lab_pin.sym} 340 1470 0 1 {name=p156 lab=phi_b_reset}
 C {lab_pin.sym} 340 1440 0 1 {name=p157 lab=vdd}
-T {fast rise once gate is off} 390 1380 0 0 0.15 0.15 {}
+T {fast rise once gate is off, small kick} 390 1380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1440 0 0 {name=MSbp l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1410 0 1 {name=p158 lab=mid_p}
 C {lab_pin.sym} 620 1440 0 0 {name=p159 lab=gate_bp}
@@ -249,12 +249,12 @@ C {sg13g2_pr/cap_cmim.sym} 960 1440 0 0 {name=CBbp model=cap_cmim w=16.2u l=16.2
 C {lab_pin.sym} 960 1410 0 1 {name=p162 lab=boost_top_bp}
 C {lab_pin.sym} 960 1470 0 1 {name=p163 lab=boost_bottom_bp}
 T {0.41 pF boost: Ron with late plate reset} 1030 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1440 0 0 {name=MCbp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1440 0 0 {name=MCbp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1410 0 1 {name=p164 lab=boost_top_bp}
 C {lab_pin.sym} 1260 1440 0 0 {name=p165 lab=gate_bp}
 C {lab_pin.sym} 1300 1470 0 1 {name=p166 lab=vdd}
 C {lab_pin.sym} 1300 1440 0 1 {name=p167 lab=boost_top_bp}
-T {recharge in off phase} 1350 1380 0 0 0.15 0.15 {}
+T {recharge; 2u feeds turn-on from vdd} 1350 1380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1440 0 0 {name=MGbp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1410 0 1 {name=p168 lab=boost_top_bp}
 C {lab_pin.sym} 1580 1440 0 0 {name=p169 lab=pgate_bp}
@@ -267,12 +267,12 @@ C {lab_pin.sym} -20 1680 0 0 {name=p173 lab=gate_bp}
 C {lab_pin.sym} 20 1710 0 1 {name=p174 lab=boost_bottom_bp}
 C {lab_pin.sym} 20 1680 0 1 {name=p175 lab=well_bp}
 T {lifts bottom plate} 70 1620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1680 0 0 {name=MNbp l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1680 0 0 {name=MNbp l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1650 0 1 {name=p176 lab=boost_bottom_bp}
 C {lab_pin.sym} 300 1680 0 0 {name=p177 lab=phi_b_reset}
 C {lab_pin.sym} 340 1710 0 1 {name=p178 lab=vss}
 C {lab_pin.sym} 340 1680 0 1 {name=p179 lab=vss}
-T {plate reset after gate is off} 390 1620 0 0 0.15 0.15 {}
+T {plate reset; 4u holds it near vss at turn-on} 390 1620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1680 0 0 {name=MAbp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1650 0 1 {name=p180 lab=pgate_bp}
 C {lab_pin.sym} 620 1680 0 0 {name=p181 lab=gate_bp}
@@ -325,12 +325,12 @@ C {sg13g2_pr/cap_cmim.sym} 1280 1920 0 0 {name=CBbn model=cap_cmim w=16.2u l=16.
 C {lab_pin.sym} 1280 1890 0 1 {name=p212 lab=boost_top_bn}
 C {lab_pin.sym} 1280 1950 0 1 {name=p213 lab=boost_bottom_bn}
 T {0.41 pF boost: Ron with late plate reset} 1350 1860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1920 0 0 {name=MCbn l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1920 0 0 {name=MCbn l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1890 0 1 {name=p214 lab=boost_top_bn}
 C {lab_pin.sym} 1580 1920 0 0 {name=p215 lab=gate_bn}
 C {lab_pin.sym} 1620 1950 0 1 {name=p216 lab=vdd}
 C {lab_pin.sym} 1620 1920 0 1 {name=p217 lab=boost_top_bn}
-T {recharge in off phase} 1670 1860 0 0 0.15 0.15 {}
+T {recharge; 2u feeds turn-on from vdd} 1670 1860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MGbn l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 1 {name=p218 lab=boost_top_bn}
 C {lab_pin.sym} -20 2160 0 0 {name=p219 lab=pgate_bn}
@@ -343,12 +343,12 @@ C {lab_pin.sym} 300 2160 0 0 {name=p223 lab=gate_bn}
 C {lab_pin.sym} 340 2190 0 1 {name=p224 lab=boost_bottom_bn}
 C {lab_pin.sym} 340 2160 0 1 {name=p225 lab=well_bn}
 T {lifts bottom plate} 390 2100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2160 0 0 {name=MNbn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2160 0 0 {name=MNbn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 2130 0 1 {name=p226 lab=boost_bottom_bn}
 C {lab_pin.sym} 620 2160 0 0 {name=p227 lab=phi_b_reset}
 C {lab_pin.sym} 660 2190 0 1 {name=p228 lab=vss}
 C {lab_pin.sym} 660 2160 0 1 {name=p229 lab=vss}
-T {plate reset after gate is off} 710 2100 0 0 0.15 0.15 {}
+T {plate reset; 4u holds it near vss at turn-on} 710 2100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 2160 0 0 {name=MAbn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 2130 0 1 {name=p230 lab=pgate_bn}
 C {lab_pin.sym} 940 2160 0 0 {name=p231 lab=gate_bn}
