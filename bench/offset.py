@@ -6,26 +6,43 @@ import sys
 from pathlib import Path
 
 from measure.decks import ROOT, environment, print_runs, run_ngspice
-from measure.levels import top_common_mode
+from measure.levels import common_mode_in_test_mode, top_common_mode
 from measure.search import TRIM_MAX, TRIM_MIN, trim_search
-from measure.waves import WaveError, crossings
+from measure.waves import WaveError, crossings, value_at
 
 CHANNELS = ("a", "b")
 NODES = ["outp_a", "outn_a", "outp_b", "outn_b"]
+TOPS = ["top_ap", "top_an", "top_bp", "top_bn"]
 VCM = 0.6
 VREF_SPAN = 0.47
 SPAN_MV = 20.0
 STEPS = 11
 WIDENING = 2.0
 
-# Top-plate common mode at the first comparison, set for the corner in main()
-
-# Each simulation is one comparison a channel: the top plates sit at their
-# levels through 10 kohm from the operating point on, start rises at 1 ns and
-# the first rise of outp or outn within 3 ns is the decision.
+# Each simulation is one comparison a channel: the top plates start at their
+# levels, start rises at 1 ns and the first rise of outp or outn within 3 ns
+# is the decision.
 START = 1e-9
 DECISION_WINDOW = 3e-9
 STOP = START + DECISION_WINDOW
+
+# The top plates float in the slice once the SAR switch is off, and the trim
+# is a charge that start puts on them, so the bench holds them through
+# 1 Gohm and starts them at their levels with an initial condition. On about
+# 0.65 pF that leaks 5e-6 of the trim before the decision; 10 kohm leaked 5
+# to 10 % of it.
+HOLD = "1g"
+
+# sampling path run: four SAR switch windows, A and B in conversion, then A
+# and B in test mode, with the slice's reset, front-switch lead and
+# non-overlap; each share is read 1 ns after its switch opens
+WINDOW = 8e-9
+RESET = 2e-9
+FRONT_LEAD = 1.2e-9
+NON_OVERLAP = 0.4e-9
+READ_DELAY = 1e-9
+EDGE = 50e-12
+WINDOWS = [("a", False), ("b", False), ("a", True), ("b", True)]
 
 
 class BenchError(RuntimeError):
@@ -152,15 +169,17 @@ def trim_sources(channel, code):
 
 
 def channel_lines(channel, level_mv, top_cm):
-    """One sar_channel with its DAC at reset and its top plates held at vcm
-    plus and minus half the level."""
+    """One sar_channel with its DAC at reset and its top plates held at the
+    common mode plus and minus half the level."""
     level = level_mv / 1000
     trims = " ".join(f"trim_{channel}{bit}" for bit in range(4, -1, -1))
+    plus, minus = top_cm + level / 2, top_cm - level / 2
     return [
-        f"vtop_{channel}p top_{channel}p_source 0 dc {top_cm + level / 2:.9f}",
-        f"vtop_{channel}n top_{channel}n_source 0 dc {top_cm - level / 2:.9f}",
-        f"rtop_{channel}p top_{channel}p_source top_{channel}p 10k",
-        f"rtop_{channel}n top_{channel}n_source top_{channel}n 10k",
+        f"vtop_{channel}p top_{channel}p_source 0 dc {plus:.9f}",
+        f"vtop_{channel}n top_{channel}n_source 0 dc {minus:.9f}",
+        f"rtop_{channel}p top_{channel}p_source top_{channel}p {HOLD}",
+        f"rtop_{channel}n top_{channel}n_source top_{channel}n {HOLD}",
+        f".ic v(top_{channel}p)={plus:.9f} v(top_{channel}n)={minus:.9f}",
         f"xchannel_{channel} top_{channel}p top_{channel}n " + "0 " * 14
         + f"0 start 0 outp_{channel} outn_{channel} {trims} tm vrefp vrefn vcm vdd 0 sar_channel",
     ]
@@ -194,20 +213,122 @@ def deck(env, name, levels_mv, trims, test_mode, top_cm):
     return "\n".join(lines) + "\n"
 
 
-class Simulator:
-    """Runs one ngspice process a comparison of both channels."""
+def pulses(windows, rising, falling):
+    """PWL points of a logic source high over each (on, off) window."""
+    points = []
+    for on, off in windows:
+        points += [f"{on:.4e} {falling}", f"{on + EDGE:.4e} {rising}"] if on > 0 else [f"0 {rising}"]
+        points += [f"{off:.4e} {rising}", f"{off + EDGE:.4e} {falling}"]
+    if windows[0][0] > 0:
+        points.insert(0, f"0 {falling}")
+    return f"pwl({' '.join(points)})"
 
-    def __init__(self, env, top_cm):
+
+def window_times():
+    """(channel, test mode, switch on, switch off) of each window."""
+    times, on = [], 1e-9
+    for channel, test_mode in WINDOWS:
+        times.append((channel, test_mode, on, on + WINDOW))
+        on += WINDOW + NON_OVERLAP
+    return times
+
+
+def switch_deck(env, name):
+    """Both channels sampled through sar_switches from equal middle nodes,
+    in conversion and in test mode, with the comparators in reset.
+
+    In conversion an ideal switch ties the middle nodes to vcm and opens
+    FRONT_LEAD before the SAR switch, so they float as in the slice; in test
+    mode it stays open and cm_short holds them. The front sampler is left
+    out because it is common to both channels: its mismatch is an offset of
+    the slice that no channel's trim can see in test mode.
+    """
+    times = window_times()
+    phases = {channel: [(on, off) for own, _, on, off in times if own == channel] for channel in CHANNELS}
+    front = [(0.0, off - FRONT_LEAD) if index == 0 else (on, off - FRONT_LEAD)
+             for index, (_, test_mode, on, off) in enumerate(times) if not test_mode]
+    resets = {channel: [(0.0, phases[channel][0][0] + RESET)] + [(on, on + RESET) for on, _ in phases[channel][1:]]
+              for channel in CHANNELS}
+    test_on = min(on for _, test_mode, on, _ in times if test_mode) - NON_OVERLAP / 2
+    stop = times[-1][3] + READ_DELAY + 0.5e-9
+    lines = [
+        f"taisamp offset {name}, sampling path",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'spice/sar_channel.spice'}",
+        "vdd vdd 0 dc {vdd}",
+        f"vrefp vrefp 0 dc {VCM + VREF_SPAN / 2}",
+        f"vrefn vrefn 0 dc {VCM - VREF_SPAN / 2}",
+        f"vvcm vcm 0 dc {VCM}",
+        f"vtm tm 0 {pulses([(test_on, stop + 1e-9)], '{vdd}', 0)}",
+        f"vfront front 0 {pulses(front, 1, 0)}",
+        ".model front_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12",
+        "sfront_p mid_p vcm front 0 front_switch",
+        "sfront_n mid_n vcm front 0 front_switch",
+        "xswitches mid_p mid_n top_ap top_an top_bp top_bn phi_a phi_b vdd 0 sar_switches",
+        "xshort mid_p mid_n vcm tm vdd 0 cm_short",
+    ]
+    for channel in CHANNELS:
+        lines += [
+            f"vphi_{channel} phi_{channel} 0 {pulses(phases[channel], '{vdd}', 0)}",
+            f"vrst_{channel} rst_{channel} 0 {pulses(resets[channel], '{vdd}', 0)}",
+            f"xchannel_{channel} top_{channel}p top_{channel}n " + "0 " * 14
+            + f"rst_{channel} 0 0 outp_{channel} outn_{channel} 0 0 0 0 0 tm vrefp vrefn vcm vdd 0 sar_channel",
+        ]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(TOPS),
+        f"tran 10p {stop:.4e}",
+        "rusage time",
+        f"wrdata {name}.txt " + " ".join(TOPS),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def switch_shares(waves):
+    """Top-plate difference and common mode that each channel's SAR switch
+    leaves READ_DELAY after it opens on equal middle nodes, in mV and V,
+    keyed by (channel, test mode)."""
+    shares = {}
+    for channel, test_mode, _, off in window_times():
+        when = off + READ_DELAY
+        plus = value_at(waves["time"], waves[f"top_{channel}p"], when)
+        minus = value_at(waves["time"], waves[f"top_{channel}n"], when)
+        shares[channel, test_mode] = ((plus - minus) * 1e3, (plus + minus) / 2)
+    return shares
+
+
+class Simulator:
+    """Runs one ngspice process a comparison of both channels.
+
+    The SAR switch's difference for the mode adds to each channel's level,
+    so every offset is referred to the middle nodes, and the test-mode
+    search trims the switch's share away as the product's search does.
+    """
+
+    def __init__(self, env, top_cm, testmode_cm, shares=None):
         self.env = env
-        self.top_cm = top_cm
+        self.common_modes = {False: top_cm, True: testmode_cm}
+        self.shares = shares or {(channel, mode): (0.0, None) for channel in CHANNELS for mode in (False, True)}
         self.count = 0
 
     def decide(self, levels_mv, trims, test_mode):
         self.count += 1
         name = f"sim{self.count:02d}"
-        text = deck(self.env, name, levels_mv, trims, test_mode, self.top_cm)
+        tops = [level + self.shares[channel, test_mode][0] for channel, level in zip(CHANNELS, levels_mv)]
+        text = deck(self.env, name, tops, trims, test_mode, self.common_modes[test_mode])
         waves = run_ngspice(self.env["folder"], name, text, NODES)
         return [decision(waves, self.env["vdd"], channel) for channel in CHANNELS]
+
+    def sample_switches(self):
+        """Run the sampling path once and keep each channel's switch share."""
+        name = "switches"
+        waves = run_ngspice(self.env["folder"], name, switch_deck(self.env, name), TOPS)
+        self.shares = switch_shares(waves)
+        return self.shares
 
 
 def normal_decisions(simulator, levels_mv, trims):
@@ -233,9 +354,22 @@ def neighbour_codes(trims, shift):
 
 def main():
     env = environment()
-    top_cm = top_common_mode(os.environ.get("SIGNOFF_CORNER"))
-    print(f"{Path(__file__).stem}: comparator inputs at {top_cm * 1e3:.0f} mV common mode", flush=True)
-    simulator = Simulator(env, top_cm)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    top_cm, testmode_cm = top_common_mode(corner), common_mode_in_test_mode(corner)
+    print(f"{Path(__file__).stem}: comparator inputs at {top_cm * 1e3:.0f} mV common mode, "
+          f"{testmode_cm * 1e3:.0f} mV in test mode", flush=True)
+    simulator = Simulator(env, top_cm, testmode_cm)
+
+    # SAR switch share of each channel in both modes. Its devices draw their
+    # own mismatch in a deck of their own, independent of the channel's, so
+    # adding the share to every level adds the two sigmas in quadrature.
+    shares = simulator.sample_switches()
+    for channel in CHANNELS:
+        for test_mode, label in ((False, ""), (True, "testmode_")):
+            difference, common = shares[channel, test_mode]
+            print(f"offset: channel {channel} switch leaves {difference:+.4f} mV at {common * 1e3:.1f} mV"
+                  f"{' in test mode' if test_mode else ''}", flush=True)
+            print(f"switch_{label}{channel}_mv = {difference:.4f}")
 
     # offsets before trim
     before = offsets(lambda levels: normal_decisions(simulator, levels, (0, 0)))

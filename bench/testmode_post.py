@@ -3,12 +3,15 @@
 
 from make_testmode import PERIOD, SKIPPED, schedule, sample_instant
 from measure.codes import read_codes
+from measure.levels import first_comparison_common_modes, mode_common_modes
 from measure.run import load, main_guard
 from measure.staircase import fit_line
 from measure.waves import WaveError
 
 # both phases are low until reset is released, and no code leaves then
 RESET_RELEASE = 15e-9
+
+EXTRA = ["top_ap", "top_an", "top_bp", "top_bn", "clock_a", "clock_b"]
 
 
 def code_errors(records):
@@ -48,8 +51,44 @@ def code_errors(records):
     return offset, errors
 
 
+def settled_samples(samples):
+    """Indices of the conversion samples and of the test-mode samples that
+    follow SKIPPED or more samples of their own mode."""
+    conversion, testmode = [], []
+    for index in range(SKIPPED, len(samples)):
+        modes = {test for _, test in samples[index - SKIPPED:index + 1]}
+        if modes == {False}:
+            conversion.append(index)
+        elif modes == {True}:
+            testmode.append(index)
+    return conversion, testmode
+
+
+def common_modes(waves, vdd):
+    """Mean top-plate common mode at the first comparison in conversion and
+    in test mode, both channels together."""
+    conversion, testmode = settled_samples(schedule()[0])
+    found = {}
+    for channel in ("a", "b"):
+        own = first_comparison_common_modes(waves["time"], waves[f"top_{channel}p"], waves[f"top_{channel}n"],
+                                            waves[f"clock_{channel}"], vdd, sample_instant(0), PERIOD)
+        normal, test = mode_common_modes(own, conversion, testmode)
+        print(f"testmode: channel {channel} top plates at {normal * 1e3:.1f} mV in conversion, "
+              f"{test * 1e3:.1f} mV in test mode", flush=True)
+        found.update(own)
+    return mode_common_modes(found, conversion, testmode)
+
+
 def main():
-    waves, vdd = load("testmode.txt")
+    waves, vdd = load("testmode.txt", EXTRA)
+
+    # common mode at the first comparison in each mode
+    conversion_cm, testmode_cm = common_modes(waves, vdd)
+    print(f"conversion_cm_v = {conversion_cm:.4f}")
+    print(f"testmode_cm_v = {testmode_cm:.4f}")
+    print(f"testmode_cm_shift_mv = {(testmode_cm - conversion_cm) * 1e3:.2f}")
+
+    # codes against the DC sweep
     offset, errors = code_errors(read_codes(waves, vdd, RESET_RELEASE))
     for channel in ("a", "b"):
         print(f"testmode: channel {channel} code at zero input {offset[channel]:.3f}")

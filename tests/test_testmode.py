@@ -4,7 +4,7 @@ import pytest
 
 import make_testmode
 from make_testmode import FULL_SCALE_LEVEL, PERIOD, SWEEP_LEVELS, sample_instant, schedule
-from testmode_post import code_errors
+from testmode_post import code_errors, common_modes, settled_samples
 from measure.waves import WaveError
 
 GAIN = 309.0
@@ -138,3 +138,53 @@ def test_missing_output_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit):
         testmode_post.main_guard("testmode_post", testmode_post.main)
     assert "no simulator output" in capsys.readouterr().err
+
+
+def test_settled_samples_are_the_code_error_samples():
+    samples, entries = schedule()
+    conversion, testmode = settled_samples(samples)
+    assert len(testmode) == 128
+    assert all(samples[index][1] for index in testmode)
+    assert not any(samples[index][1] for index in conversion)
+    # the sweep and the first full-scale level; each later conversion pair is
+    # the first two after a change of mode
+    assert conversion == list(range(2, 11))
+
+
+def slice_waves(conversion_cm, testmode_cm, stop=None):
+    """Top plates of both channels at one common mode a sample, by mode, and
+    each channel's comparator clock starting 1.7 ns after its samples."""
+    samples, _ = schedule()
+    stop = stop or sample_instant(len(samples))
+    step = 0.1e-9
+    time = [index * step for index in range(int(round(stop / step)) + 1)]
+    data = {"time": time}
+    for parity, channel in enumerate("ab"):
+        plus, minus, clock = [], [], []
+        for now in time:
+            index = max(0, min(len(samples) - 1, int((now - sample_instant(0) + 0.5e-9) // PERIOD)))
+            common = testmode_cm if samples[index][1] else conversion_cm
+            plus.append(common + 0.1)
+            minus.append(common - 0.1)
+            since = now - sample_instant(index) - 1.7e-9
+            clock.append(1.2 if index % 2 == parity and now >= sample_instant(0) and 0 <= since < 8e-9
+                         and since % 1e-9 < 0.4e-9 else 0.0)
+        data[f"top_{channel}p"], data[f"top_{channel}n"], data[f"clock_{channel}"] = plus, minus, clock
+    return data
+
+
+@pytest.mark.parametrize("conversion_cm, testmode_cm", [(0.53, 0.56), (0.56, 0.53)])
+def test_common_modes_by_mode(conversion_cm, testmode_cm):
+    print(f"testmode: conversion at {conversion_cm} V, test mode at {testmode_cm} V")
+    found = common_modes(slice_waves(conversion_cm, testmode_cm), 1.2)
+    assert found == pytest.approx((conversion_cm, testmode_cm), abs=1e-6)
+
+
+def test_common_modes_of_a_run_cut_after_the_first_entry():
+    found = common_modes(slice_waves(0.53, 0.56, stop=420e-9), 1.2)
+    assert found == pytest.approx((0.53, 0.56), abs=1e-6)
+
+
+def test_common_modes_without_test_mode_fail():
+    with pytest.raises(WaveError, match="no test-mode sample"):
+        common_modes(slice_waves(0.53, 0.56, stop=300e-9), 1.2)
