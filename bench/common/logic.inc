@@ -12,12 +12,17 @@ cpins_outn_a outn_a 0 {outn_pins}
 cpins_outp_b outp_b 0 {outp_pins}
 cpins_outn_b outn_b 0 {outn_pins}
 
-* one inverting driver a control on vdd, so supply ripple reaches the
-* controls as on silicon; width scaled to each control's load, because
-* logic_ns already runs to the DAC pin (MSB input about 80 fF)
+* the logic's output cell on each control: an inverter on vdd whose pull-up
+* and pull-down conductances follow the bridge's edge, so its current comes
+* from vdd and supply ripple reaches the controls as on silicon; 1 kohm a
+* unit of size is the switching resistance of a 1u/2u sg13_lv inverter at
+* tt (733 ohm pull-down, 1016 ohm pull-up at 50 mV, 1.7 kohm at mid-swing);
+* size scales with each control's load, because logic_ns already runs to
+* the DAC pin (MSB input about 80 fF)
+.param rdrive=1k
 .subckt logic_driver a y vdd vss size=1
-xn y a vss vss sg13_lv_nmos w={size*1u} l=0.13u ng=1 m=1
-xp y a vdd vdd sg13_lv_pmos w={size*2u} l=0.13u ng=1 m=1
+bup vdd y i = {size/rdrive} * (1 - v(a,vss)/{vdd}) * v(vdd,y)
+bdown y vss i = {size/rdrive} * v(a,vss)/{vdd} * v(y,vss)
 .ends logic_driver
 
 xdrive_stop_a ln_stop_a stop_a vdd 0 logic_driver
