@@ -116,9 +116,28 @@ $(LOSSLESS)/reference/lossless_reference: bench/lossless_reference.cpp $(RTL)
 	verilator --cc --exe --build --top-module taisamp_cosim -Mdir $(LOSSLESS)/reference -o lossless_reference \
 	  $(RTL) bench/lossless_reference.cpp > $(LOSSLESS)/reference/verilator.log 2>&1 || { tail -20 $(LOSSLESS)/reference/verilator.log; exit 1; }
 
+# CPU of one fixed slice deck on this design and on the reference commit's
+# tree, side by side; the reference integrates with gear, because trap
+# collapses on its cells 143.51 ns into the deck
+COST_REFERENCE ?= 136bef8
+COST := $(BUILD)/cost
+.PHONY: cost
+cost: build
+	@rm -rf $(COST)/reference $(COST)/runs && mkdir -p $(COST)/reference $(COST)/runs
+	git archive $(COST_REFERENCE) | tar -x -C $(COST)/reference
+	$(MAKE) -C $(COST)/reference netlists cosim > $(COST)/reference.log 2>&1 || { tail -20 $(COST)/reference.log; exit 1; }
+	mkdir -p $(COST)/reference/bench/cost
+	sed '/^\.include/a .option method=gear' bench/cost/cost.sp > $(COST)/reference/bench/cost/cost.sp
+	cp bench/cost/cost.toml $(COST)/reference/bench/cost/
+	@echo "cost: running the reference and this design side by side"; \
+	(cd $(COST)/reference && signoff sim bench/cost/cost.toml cost --corner tt --samples 0 --out $(abspath $(COST))/runs/reference > $(abspath $(COST))/runs/reference.log 2>&1) & reference=$$!; \
+	signoff sim bench/cost/cost.toml cost --corner tt --samples 0 --out $(COST)/runs/design > $(COST)/runs/design.log 2>&1; status=$$?; \
+	wait $$reference; test $$? = 0 -a $$status = 0 || { tail -5 $(COST)/runs/*.log; exit 1; }
+	$(PYTHON) bench/cost/report.py $(COST)/runs/reference/spec/cost/tt/run.log $(COST)/runs/design/spec/cost/tt/run.log
+
 # the sndr and testmode rows outside CI, at the corners and samples that
 # their rows name: the nine sndr records and the four test-mode runs
-SWEEP_JOBS ?= 8
+SWEEP_JOBS ?= $(shell nproc)
 SWEEPS := $(BUILD)/sweeps
 .PHONY: sweeps
 sweeps: build
@@ -128,7 +147,7 @@ sweeps: build
 	  status=$$?; cat $(SWEEPS).log; exit $$status
 
 # everything that CI runs, one run a core
-SIGNOFF_JOBS ?= 8
+SIGNOFF_JOBS ?= $(shell nproc)
 .PHONY: check
 check: build
 	@status=0; $(MAKE) synth || status=1; $(MAKE) lossless || status=1; for config in signoff/*.toml; do \
