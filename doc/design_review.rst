@@ -7,8 +7,7 @@ the test or run that covers it. A second reading of the architecture added R1
 and R2, and a review of the first slice, with its cases run on block decks,
 slice waveforms, Icarus and a Python SAR model, added DR12 to DR23. A
 review of the corner work, which reproduced the lost DAC step and the
-collapsed time steps on small decks, added DR24 to DR30 (DR27 and DR29 come
-with the leaner slice and are not in the table yet). Where the
+collapsed time steps on small decks, added DR24 to DR30. Where the
 covering run belongs to a part that is not built yet, the last column says
 which part brings it, and the case stands on the pending list.
 
@@ -260,18 +259,43 @@ which part brings it, and the case stands on the pending list.
        window ends, the non-overlap time before this channel's clear.
      - ``make synth`` in CI; every slice bench converts with this logic at
        every corner.
+   * - DR27
+     - The offset bench held the top plates through 10 kohm, about 6.5 ns on
+       0.65 pF, so 5 to 10 % of each trim step leaked before the decision,
+       and its test-mode search ran at conversion's top-plate common mode,
+       which test mode does not give.
+     - offset_trimmed; the sndr bench's trim
+     - The top plates are held through 1 Gohm from an initial condition at
+       their levels, which restores the full trim step (0.86 to 0.90 to
+       0.92 mV at tt) and leaves the untrimmed offsets within 0.01 mV. Each
+       sample runs both channels through sar_switches and cm_short once, in
+       conversion and in test mode, and each mode's top-plate difference
+       adds to that mode's levels, so the SAR switch's share is in the
+       offset rows. The test-mode search runs at test mode's common mode,
+       40.9 mV above conversion's at tt.
+     - The offset rows at 16 samples in CI; the testmode bench prints
+       ``testmode_cm_v`` beside ``conversion_cm_v`` at every corner.
    * - DR28
-     - The locked runs need about 1,500 CPU-minutes on an 8-core 2.0 GHz
-       machine, and the sndr and testmode benches alone about 1,100, against
-       960 in a 120-minute CI run; no looser simulator setting keeps the
-       sampled value within 1 mV.
-     - CI cannot finish, so nothing lands
-     - The sndr and testmode benches run outside CI (``make sweeps``), with
-       their rows on the pending list, and the ripple and power runs are as
-       short as their rows allow. A slice with fewer devices and events is
-       the fix still to be made.
-     - The Simulator settings document (the cost study) and the CI run's
-       wall time in the README.
+     - 739 MOS devices are evaluated at every Newton iteration (each
+       comparator 127, 64 of them for its trim, phase_gen 140), 3.3 CPU-s a
+       simulated ns at tt with gear. The 13 sndr and testmode runs need
+       about 1,280 CPU-minutes beside about 400 for the rest, against 960 in
+       a 120-minute CI run, so the main rows run outside CI.
+     - sndr and testmode on no landing
+     - Trap everywhere (DR24, DR30), the comparator's trim in 41 devices
+       instead of 66, and the logic's output cells as conductances on vdd:
+       ``make cost`` gives 0.629 times the CPU of commit 136bef8. CI needs
+       0.52 times this design's rate for the two benches, so they still run
+       outside CI (``make sweeps``), with the budget, the rate reached and
+       three attempts in the README and the Simulator settings document.
+     - ``make cost``; the README's CI budget; the pending list.
+   * - DR29
+     - CI set SIGNOFF_JOBS to 8, so on a machine with fewer cores the runs
+       share cores and pass their time-outs.
+     - a landing on a smaller machine
+     - SIGNOFF_JOBS and SWEEP_JOBS default to the machine's core count
+       (``nproc``).
+     - ``make check`` in ``.ci/run``.
    * - DR30
      - The re-arm timer's detector, a ratioed NMOS stage loaded by a poly
        resistor, crossed its threshold slowly. With marker bridges and trap,

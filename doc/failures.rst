@@ -26,15 +26,21 @@ Ron bench pulled the open middle node below ground
    switch was off, which forward-biased junctions and spoiled the stress check.
    The bench now loads that node with 5 kohm to ground.
 
-Turn-on transients above vdd (not fixed)
-   At each turn-on the bootstrap helper devices see up to 1.45 V for 20 to
-   40 ps at ff_cold (1.32 V): the gate undershoots to -0.08 V through the
-   inverted clock's coupling, and the PMOS gate overshoots to 1.39 V. The main
-   switches stay within vdd. With the delayed bottom-plate reset below, the
-   worst device at ff_cold is the plate-reset NMOS, 1.52 V from drain to gate
-   for about 80 ps, because the bottom plate undershoots to -0.2 V while the
-   reset is still high. Two shorter delays gave 1.49 to 1.52 V and too little
-   timing margin at ff_cold. The item is on the pending list.
+Bottom plate pulled below vss at turn-on (partly fixed)
+   When the gate took its charge from the bootstrap capacitor, the bottom
+   plate was pulled to -0.16 V against a plate-reset NMOS only 2 um wide,
+   and the reset line, held by a weak 0.3/0.5 um pull-down, was kicked to
+   1.43 V by the reset inverter's 4 um PMOS. The plate-reset NMOS then saw
+   1.55 V from drain to gate at ff_cold and 1.54 V at ss devices, 1.32 V and
+   -40 C. The reset NMOS is now 4 um, the precharge PMOS 2 um so that it
+   feeds part of the turn-on charge from vdd, and the reset inverter has a
+   1 um pull-down and a 2 um pull-up. The plate-reset NMOS now sees 1.43 V
+   at ff_cold, and Ron and turn-off delay moved by at most 0.3 ohm and 3 ps.
+   The switch_stress block bench checks every terminal pair of both cells.
+   Above vdd it still finds the turn-off cascode's drain to source (1.35 V
+   at tt, 1.48 V at ss devices, 1.32 V and -40 C) and Miller overshoot of up
+   to 0.13 V on the clock and gate nodes, so the item stays on the pending
+   list.
 
 Bootstrap reset drew charge from the floating middle node
    The bottom plate and the well were reset on the same edge as the gate
@@ -234,6 +240,20 @@ Noise rose to 0.46 mV
    Removing the trim's MOS capacitors from the integration nodes shortened
    integration at ss_hot from 0.074 to 0.046 ns, and the input-referred noise
    with kT/C rose from 0.37 to 0.46 mV, within the 0.9 mV limit.
+
+A one-sided trim moved the common mode with the code
+   A trim with each bit on one side only (bits 0 to 3 on xn, the sign bit
+   on xp, one NOR gate a group, 26 devices) kept the steps, center and
+   range, but the charge it put on the inputs ran from 1 unit a side at
+   code -1 to 32 at code 0, against 16 at every code before. At tt the
+   inputs sat 5.4 to 20.4 mV above their level before start, against
+   12.6 mV, and at ss_cold the 1/4 LSB decision took 0.780 ns at code -1
+   and 0.741 ns at code 0 (0.760 ns before). With ss devices and fast
+   passives the DAC window fell to 0.074 ns at code 0. The trim kept both
+   sides' groups and drops only the buffers: the groups that step for a set
+   bit pass the trim pin's level through a PMOS and an NMOS, and the pass
+   NMOS is sized with the bit's weight, because at 0.15 um the clear bits'
+   plates moved with the kickback and one decision at ss_cold took 0.951 ns.
 
 Capacitor DAC
 -------------
@@ -448,3 +468,18 @@ Records that stopped, cut where they stopped
    and ss_cold sample 1 to 1.56 us (above). None collapsed, and in each
    every conversion took one DAC step a bit and gave the code that its
    steps spell.
+
+Test mode trims a different offset than conversion sees
+   With the offset bench holding the top plates through 1 Gohm and running
+   each channel's own sampling path in both modes, the trim found in test
+   mode missed the nearest code in many samples, and the trimmed residual
+   reached 1.06 mV at tt (16 samples) against 0.42 mV with the old bench.
+   In conversion the front switch opens 1.2 ns before the SAR switch, so the
+   middle nodes float when the SAR switch opens, and its charge splits
+   between them and the top plates. In test mode cm_short holds the middle
+   nodes, so the SAR switch leaves a different difference (0.37 against
+   0.83 mV in one sample) and the top plates sit 41 mV higher (573 against
+   532 mV at tt in the testmode bench). The fix is to release cm_short
+   with the front clock's falling edge in test mode, so that the middle
+   nodes float in both modes. Until then offset_trimmed is on the pending
+   list.

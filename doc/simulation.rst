@@ -389,3 +389,112 @@ charges, and those carry the sampled value: every looser setting moved it by
 0.8 to 4.3 LSB, so none is used. The benches keep reltol=3e-4 with the default
 charge tolerance, and fewer devices and events in the slice are the lever
 that is left.
+
+The cost deck
+-------------
+
+``make cost`` runs one fixed deck of the whole slice with its logic at tt
+(``bench/cost/cost.sp``: reset released at 25 ns, a 0.8 Vpp sine at
+23.828125 MHz, 225 ns, trap at the sign-off setting) on this design and, side
+by side in the same run, on the tree of commit 136bef8 with its own cells and
+logic. That reference integrates with gear, because trap collapses there
+143.51 ns into the deck. ``bench/cost/report.py`` prints the CPU seconds,
+time points, rejected points and Newton iterations of both, and
+``cost_ratio``, this design's CPU over the reference's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU (s)
+     - Time points
+     - Rejected
+     - Iterations
+   * - commit 136bef8, gear
+     - 549
+     - 14405
+     - 3751
+     - 54642
+   * - this design
+     - 346
+     - 10417
+     - 2073
+     - 39087
+
+That is a ratio of 0.629, from ``make cost`` on the cells of commit
+3698e78, with about eight ngspice runs on the 8-core machine (the two cost
+runs, four offset runs and two block runs). The design's 346 CPU-s for
+225 ns are 1.54 CPU-s a simulated nanosecond.
+
+What moves the cost was found on the same deck, seven variants at once on
+the cells of commit b30d71c, with block runs beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - CPU (s)
+     - Time points
+     - Iterations
+   * - sign-off setting, trap
+     - 416
+     - 10593
+     - 39682
+   * - commit 136bef8, gear
+     - 545
+     - 14405
+     - 54642
+   * - without the comparators' 128 trim devices (a diagnosis)
+     - 354
+     - 10583
+     - 39743
+   * - the bench's 60 driver transistors as controlled sources (a diagnosis)
+     - 382
+     - 10354
+     - 39153
+   * - the DAC's unit capacitors merged a plate (a diagnosis)
+     - 394
+     - 10645
+     - 39954
+   * - abstol=1e-10 vntol=1e-5
+     - 400
+     - 10522
+     - 38029
+   * - reltol=1e-3
+     - 284
+     - 6805
+     - 25161
+
+The iterations stay within 1 % when devices go, so the cost of a run is
+the device count times the iterations: about 0.48 CPU-s a MOS device over
+the deck, and 57 CPU-s besides. The capacitor instances and the absolute
+tolerances move little. Between conversions the 50 ps largest step sets
+the time points (100 in 5 ns), and through a conversion the step is 20 ps
+on average.
+
+Three attempts were made to reach the rate that CI needs for the sndr and
+testmode benches (README, Simulation cost), each measured on this deck:
+
+#. Fewer devices with every function kept. The comparator's trim passes
+   the trim pin's level to the plates of a set bit and drops its ten
+   buffers (104 devices instead of 129, the same trim map, decision time and
+   DAC window in block runs), and the logic's output cells on the controls
+   are conductances on vdd that follow the bridge's edge (60 transistors of
+   the bench fewer). The ratio went from 0.764 to 0.629. phase_gen keeps its
+   140 devices: dropping a redundant input of the phase gates shortened the
+   non-overlap from 0.451 to 0.443 ns at tt.
+#. A looser truncation tolerance, ``xtrtol=15`` in place of 7. It cut the
+   iterations to 0.76 times, but the top-plate difference before channel
+   A's first comparison moved by up to 0.80 mV from reltol=1e-4 over five
+   conversions, against 0.50 mV at the sign-off setting, and one code
+   differed. It is not used: no whole record was compared at both settings,
+   and with it the rate would still be about 1.1 CPU-s a nanosecond.
+#. A largest step of 100 ps in place of 50 ps. It saved 1 % of the
+   iterations (38106 against 38567); with ``xtrtol=15`` as well, 0.72 times
+   the iterations, and the sampled difference moved by up to 1.02 mV. Not
+   used.
+
+The sampled differences of attempts 2 and 3 come from the cost deck with
+the top plates saved, against the same deck at reltol=1e-4 (15720 time
+points, 1.73 times the CPU of the sign-off setting), the five conversions
+of channel A in 225 ns.

@@ -126,33 +126,40 @@ Simulator settings document shows to agree with reltol=1e-4, and every
 slice run integrates with trap. A run whose time step collapses is never
 run again at another setting: each deck prints `collapsed_runs`, the command
 benches print it with `gear_runs`, and project rows in
-`signoff/taisamp.toml` and `bench/sweeps/sweeps.toml` hold both at 0. Two
-changes ended the collapses that forced gear and finer tolerances before.
-Marker bridges on the logic's inputs keep d_cosim from losing events, and
-the comparator's re-arm timer ends in a regenerative stage instead of a
-slow resistor-loaded detector (Simulator settings, Design review).
+`signoff/taisamp.toml` and `bench/sweeps/sweeps.toml` hold both at 0.
 
-The cost of a slice run depends on the machine. On the 8-core, 2.0 GHz
-machine of this design's runs, a slice run takes 24 to 33 CPU-minutes a
-simulated microsecond with eight runs at once (1.4 to 2.0 seconds of
-analysis a nanosecond; Benches). At this rate the sndr bench's nine
-2.87 us records and the test mode's four 3.11 us runs need about 1,250
-CPU-minutes, more than the 960 that a 120-minute CI run has on 8 cores. None
-of the looser settings in the Simulator settings document kept the sampled
-value within 1 mV of reltol=1e-4, so the lever left is a slice with fewer
-devices and events.
+A slice run costs about its MOS device count times its Newton iterations,
+because ngspice evaluates every device at every iteration. `make cost` runs
+one fixed 225 ns deck of the whole slice at tt on this design and on commit
+136bef8 side by side, and prints the ratio of their CPU: 0.629 for commit
+3698e78, with 346 CPU-seconds for the deck, or 1.54 CPU-seconds a
+simulated nanosecond with about eight runs at once on the 8-core 2.0 GHz
+machine of this design's runs (Simulator settings, The cost deck).
 
-CI therefore runs every bench but those two, one run a core
-(SIGNOFF_JOBS=8), and each run no longer than its row needs: the ripple
-record holds 32 codes (two ripple periods) and the power run averages 16
-periods. The whole `.ci/run` of commit f4a1c29 took 74 minutes in a fresh
-clone on that machine, with the machine to itself (59 in the spec check and
-14 in the planted fault's four start-up runs), above the 30 minutes
-aimed at. The sndr and testmode benches run from
-`bench/sweeps/sweeps.toml`, with the same cells and setting: `make sweeps`
-runs them at the corners and samples that their rows name, and `make sndr`
-runs the tt record alone. Their rows stand on the pending list with the
-figures of their last runs.
+The budget below is runs times simulated time times that rate. A CI run of
+100 minutes on 8 cores has 800 CPU-minutes.
+
+| Bench | Runs | Simulated a run | CPU-minutes |
+|---|---|---|---|
+| sndr | 9 | 2.87 us | 663 |
+| testmode | 4 | 3.11 us | 319 |
+| staircase | 4 | 0.83 us | 85 |
+| ripple | 4 | 0.81 us | 83 |
+| startup | 4 | 0.50 us | 51 |
+| planted fault (start-up) | 4 | 0.50 us | 51 |
+| power | 1 | 0.38 us | 10 |
+| offset (16 samples of about 50 block decks) | 16 | | 133 |
+| all | | 49.2 us of slice | 1,395 |
+
+The sndr and testmode benches alone need 982 CPU-minutes, so CI leaves
+them out. For them to fit, the slice rate must fall to 0.80 CPU-seconds a
+nanosecond, 0.52 times this design's. Three attempts are recorded in the
+Simulator settings document. CI runs every other bench, one run a core
+(SIGNOFF_JOBS is the machine's core count), about 413 CPU-minutes. The
+sndr and testmode benches run from `bench/sweeps/sweeps.toml`, with the
+same cells and setting: `make sweeps` runs them at the corners and samples
+that their rows name, and `make sndr` runs the tt record alone. Their rows
+stand on the pending list with the figures of their last runs.
 
 ## Use
 
@@ -164,8 +171,9 @@ make check    # every check that CI runs: build, signoff run, the tests, the pen
 ```
 
 `make sweeps` runs the sndr and testmode rows, which CI leaves out (see
-Simulation cost): thirteen runs, about 1,100 CPU-minutes on an 8-core
-machine like the one of this design's runs. Give `make check` and
+Simulation cost): thirteen runs, about 980 CPU-minutes on an 8-core
+machine like the one of this design's runs. `make cost` runs the cost deck
+on this design and on commit 136bef8 side by side, in about ten minutes. Give `make check` and
 `make sweeps` the machine to themselves, one run a core: signoff's
 time-outs count wall time, so runs that share cores stop unfinished.
 
