@@ -285,7 +285,7 @@ which part brings it, and the case stands on the pending list.
      - Trap everywhere (DR24, DR30), the comparator's trim in 41 devices
        instead of 66, and the logic's output cells as conductances on vdd:
        ``make cost`` gives 0.629 times the CPU of commit 136bef8. CI needs
-       0.52 times this design's rate for the two benches, so they still run
+       0.51 times this design's rate for the two benches, so they still run
        outside CI (``make sweeps``), with the budget, the rate reached and
        three attempts in the README and the Simulator settings document.
      - ``make cost``; the README's CI budget; the pending list.

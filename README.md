@@ -59,55 +59,43 @@ from a falling clk edge, or channel B's first window is short.
 ## Results
 
 Figures come from the transistor schematic. **ci** is the whole `.ci/run`
-of commit f4a1c29 in a fresh clone on the 8-core machine of this design's
-runs, with the machine to itself; its spec check ended OPEN with 14 of 25
-items met and the rest on the pending list. **scratch** runs are one bench
-at one corner (`signoff sim`) on the working tree before that commit.
-**sweep** is the sndr records of commit 98ef876, on the previous comparator
-and logic.
+of commit 7522b82 in a fresh clone on the 8-core machine of this design's
+runs; its spec check ended OPEN with 13 of 25 items met and the rest on the
+pending list. **sweep** is `bench/sweeps/sweeps.toml` run on the same
+commit (the nine sndr records), and **scratch** runs are one bench at one
+corner (`signoff sim`) on the same cells.
 
 | Row | Limit | Figure | Corners and samples | Run |
 |---|---|---|---|---|
-| convert_typical | at most 1 LSB | 0.82 LSB | tt | ci |
-| convert_corners | at most 1.5 LSB | 0.82 LSB worst (tt; 0.53 at ff_cold, 0.44 at ss_hot and ss_cold) | every corner | ci |
+| convert_typical | at most 1 LSB | 0.83 LSB | tt | ci |
+| convert_corners | at most 1.5 LSB | 0.83 LSB worst (tt; 0.51 at ff_cold, 0.44 at ss_hot and ss_cold) | every corner | ci |
 | startup | at most 4 samples | 0, and each channel's first code exactly the input's | every corner | ci |
-| sndr_typical | at least 45 dB | 51.11 dB (at reltol=1e-4) on the previous comparator and logic | tt | sweep |
-| sndr_corners | at least 43.5 dB | 44.33 dB worst on the previous comparator and logic, lowered by two DAC steps that d_cosim lost | tt, ss_hot, ss_cold, ff_cold with 2 samples | sweep |
-| supply_spur | at most -45 dBFS | -52.9 dBFS worst (ff_cold; -55.9 at tt, -57.9 at ss_hot, -58.1 at ss_cold) | every corner | ci |
+| sndr_typical | at least 45 dB | SNDR_TYPICAL | tt | sweep |
+| sndr_corners | at least 43.5 dB | SNDR_CORNERS | tt, ss_hot, ss_cold, ff_cold with 2 samples | sweep |
+| supply_spur | at most -45 dBFS | -52.1 dBFS worst (ff_cold; -56.0 at tt, -57.1 at ss_hot, -56.6 at ss_cold) | every corner | ci |
 | thermal_noise | at most 0.9 mV | 0.47 mV (kT/C from the DAC schematic) | ss_hot | ci |
-| offset_sigma_a, offset_sigma_b, offset_trimmed | 4, 4 and 0.6 mV | sigma 2.68 mV (A) and 2.32 mV (B); trimmed 0.42 mV worst sample (0.03 to 0.42) | tt, 16 samples | ci |
-| testmode_code | at most 1 code | not run on this design | | |
-| power | at most 1.5 mW | 0.343 mW analog (0.326 supply, 0.017 references); logic not yet measured | tt | ci |
+| offset_sigma_a, offset_sigma_b | 4 mV each | 2.80 mV (A) and 2.26 mV (B), with the SAR switch's share (sigma 0.53 and 0.77 mV) | tt, 16 samples | ci |
+| offset_trimmed | at most 0.6 mV | 1.10 mV worst, 7 of 16 samples above 0.6 (0.15 to 1.10): the test-mode search misses the nearest code (pending list) | tt, 16 samples | ci |
+| testmode_code | at most 1 code | not run whole on this design | | |
+| power | at most 1.5 mW | 0.349 mW analog (0.336 supply, with the logic's output cells on the controls, 0.013 references); logic not yet measured | tt | ci |
 | model_match, model_noise | | not built yet | | |
 | logic_bench, logic_reset, flow rows | | not built yet | | |
 
-The staircase also prints the conversion time (12.9 ns at tt, 17.5 ns at
-ss_hot, 18.4 ns at ss_cold, 10.1 ns at ff_cold, against 18 ns) and the
-top-plate common mode at the first comparison (529 to 535 mV at tt, 545 to
-559 mV at the slow corners, 512 to 522 mV at ff_cold), from ci. At ss_cold
-a conversion runs past the 18 ns deadline, but the code is taken 20 ns
-after phi falls, so every code is the converted one; the pending list keeps
-the item. The least settling margin against the settled level is 0.28 ns at
-tt, 0.52 ns at ss_cold and 0.34 ns at ff_cold; at ss_hot the measure
-reports one comparison as unsettled where the waves show the step settled
-(pending list). The full-scale range is 0.810 Vpp at tt (316 codes a volt),
-so the 0.8 Vpp input sits at -0.1 dBFS, and the pending list asks for a
-wider reference span.
+The staircase also prints the conversion time (13.0 ns at tt, 17.5 ns at
+ss_hot, 18.4 ns at ss_cold, 10.1 ns at ff_cold, against 18 ns), from ci. At
+ss_cold a conversion runs past the 18 ns deadline, but the code is taken
+20 ns after phi falls, so every code is the converted one; the pending list
+keeps the item. The least settling margin against the settled level is
+0.29 ns at tt, 0.54 ns at ss_cold and 0.05 ns at ff_cold; at ss_hot the
+measure reports one comparison as unsettled where the waves have shown the
+step settled (pending list). The full-scale range is 0.810 Vpp at tt
+(316 codes a volt), so the 0.8 Vpp input sits at -0.1 dBFS, and the pending
+list asks for a wider reference span.
 
-With a largest time step of 0.5 ns in place of 50 ps, the staircase at tt
-gave 0.55 LSB (scratch): four of its 34 codes differ by one, each near a
-code edge. At reltol=1e-4 with 50 ps it gave 0.52 LSB (scratch), agreeing
-with the 0.5 ns run on three of those four codes and with ci on one, so
-the 0.82 LSB of ci holds about 0.3 LSB of simulator tolerance at levels
-near a code edge.
-
-The sndr records that had stopped or lost a DAC step on the previous design
-ran through on this one with trap at the sign-off setting, each cut to
-where it had failed (tt to 1.0 us, tt sample 1 to 0.3 us, ss_cold sample 1
-to 1.56 us), and every conversion in them took one DAC step for each bit
-and gave the code that its steps spell (scratch, Design failures). No whole
-record of this design has been run yet. Rows not yet met, and parts not yet
-built, are listed in `signoff/pending`, which CI prints.
+The testmode bench, cut to its first 500 ns (scratch, every corner), prints
+the top-plate common mode at the first comparison: TESTMODE_CM. Rows not yet
+met, and parts not yet built, are listed in `signoff/pending`, which CI
+prints.
 
 ## Sign-off
 
@@ -148,14 +136,14 @@ The budget below is runs times simulated time times that rate. A CI run of
 | startup | 4 | 0.50 us | 51 |
 | planted fault (start-up) | 4 | 0.50 us | 51 |
 | power | 1 | 0.38 us | 10 |
-| offset (16 samples of about 50 block decks) | 16 | | 133 |
-| all | | 49.2 us of slice | 1,395 |
+| offset (16 samples of about 50 block decks, CI run of commit 7522b82) | 16 | | 156 |
+| all | | 49.2 us of slice | 1,418 |
 
 The sndr and testmode benches alone need 982 CPU-minutes, so CI leaves
-them out. For them to fit, the slice rate must fall to 0.80 CPU-seconds a
-nanosecond, 0.52 times this design's. Three attempts are recorded in the
+them out. For them to fit, the slice rate must fall to 0.79 CPU-seconds a
+nanosecond, 0.51 times this design's. Three attempts are recorded in the
 Simulator settings document. CI runs every other bench, one run a core
-(SIGNOFF_JOBS is the machine's core count), about 413 CPU-minutes. The
+(SIGNOFF_JOBS is the machine's core count), about 436 CPU-minutes. The
 sndr and testmode benches run from `bench/sweeps/sweeps.toml`, with the
 same cells and setting: `make sweeps` runs them at the corners and samples
 that their rows name, and `make sndr` runs the tt record alone. Their rows
@@ -202,25 +190,25 @@ the sign-off setting and at reltol=1e-4, and compares the two.
 Each bench is a plain ngspice deck in `bench/` (with a post script where it
 needs one) or a Python command bench. The table gives the runs, the
 simulated time that they ran and the seconds of analysis that ngspice
-reports for them (`rusage`; with one run a core, close to CPU seconds), from
-the whole CI run of commit f4a1c29 on the 8-core machine of this design's
-runs, read with `bench/bench_times.py` from its run folders. The noise bench
-runs three short decks in a few CPU-seconds, and the planted fault reruns
-the four start-up runs.
+reports for them (`rusage`), from the whole CI run of commit 7522b82 on the
+8-core machine of this design's runs, read with `bench/bench_times.py` from
+its run folders. That run shared the machine with the sndr sweep's nine
+records and four short test-mode runs at a lower priority, so its rates are
+higher than the machine gives alone. The noise bench runs three short decks
+in a few CPU-seconds, and the planted fault reruns the four start-up runs.
 
 | Bench | Runs | Simulated (us) | Analysis (s) | CPU-min per us | Run |
 |---|---|---|---|---|---|
-| offset | 16 | 3.14 | 7320 | 38.9 | ci |
-| power | 1 | 0.38 | 693 | 30.4 | ci |
-| ripple | 4 | 3.24 | 6305 | 32.4 | ci |
-| staircase | 4 | 3.32 | 6571 | 33.0 | ci |
-| startup | 4 | 2.00 | 2877 | 24.0 | ci |
-| all | 29 | 12.08 | 23765 | 32.8 | |
+| offset | 16 | 3.71 | 9356 | 42.1 | ci |
+| power | 1 | 0.38 | 667 | 29.2 | ci |
+| ripple | 4 | 3.24 | 6791 | 34.9 | ci |
+| staircase | 4 | 3.32 | 6933 | 34.8 | ci |
+| startup | 4 | 2.00 | 2847 | 23.7 | ci |
+| all | 29 | 12.65 | 26593 | 35.0 | |
 
-Against the CI runs of the previous design, which integrated the staircase,
-ripple and power decks with gear, the staircase costs 0.85 times as much
-for the same 3.32 us, and the ripple bench now runs all four corners to
-their end in less CPU than the earlier three and a half.
+The offset bench's runs now include one sampling-path deck a sample
+(sar_switches and cm_short with both channels' DACs), so they cost more
+than before.
 
 | Bench | Rows | What it does |
 |---|---|---|
@@ -229,8 +217,8 @@ their end in less CPU than the earlier three and a half.
 | sndr | sndr_typical, sndr_corners | one transient: the test-mode trim search, paused between trials to set the trim pins, then a coherent 128-point record at bin 61 from two samples after test mode is left; prints each channel's gain and offset from a sine fit, gear_runs and collapsed_runs |
 | ripple | supply_spur | 30 mVpp at 3.125 MHz on vdd with a full-range input at 20.3 MHz, 32-point record (two ripple periods) |
 | noise | thermal_noise | .noise on the comparator in its integration phase, T_int from a transient, kT/C of the DAC |
-| offset | offset_sigma_a, offset_sigma_b, offset_trimmed | DC bisection of each channel's offset, the test-mode trim search, bisection of the residual and of both neighbouring codes |
-| testmode | testmode_code | DC sweep for the offset with non-zero trims, then 64 test-mode conversions a channel over three entries at different phases |
+| offset | offset_sigma_a, offset_sigma_b, offset_trimmed | one sampling-path run through sar_switches and cm_short for each channel's switch share in conversion and in test mode, then DC bisection of each channel's offset with the top plates held through 1 Gohm, the test-mode trim search at test mode's common mode, and bisection of the residual and of both neighbouring codes |
+| testmode | testmode_code | DC sweep for the offset with non-zero trims, then 64 test-mode conversions a channel over three entries at different phases; prints the top-plate common mode at the first comparison in test mode and in conversion |
 | power | power | analog power averaged over 16 periods of a 0.38 us transient at tt; the logic's share needs the routed netlist |
 
 ## Documents
