@@ -62,7 +62,8 @@ Figures come from the transistor schematic. **ci** is the whole `.ci/run`
 of commit 7522b82 in a fresh clone on the 8-core machine of this design's
 runs; its spec check ended OPEN with 13 of 25 items met and the rest on the
 pending list. **sweep** is `bench/sweeps/sweeps.toml` run on the same
-commit (the nine sndr records), and **scratch** runs are one bench at one
+commit (the nine sndr records, `signoff sim ... sndr`, each record 2.87 us),
+and **scratch** runs are one bench at one
 corner (`signoff sim`) on the same cells.
 
 | Row | Limit | Figure | Corners and samples | Run |
@@ -70,8 +71,8 @@ corner (`signoff sim`) on the same cells.
 | convert_typical | at most 1 LSB | 0.83 LSB | tt | ci |
 | convert_corners | at most 1.5 LSB | 0.83 LSB worst (tt; 0.51 at ff_cold, 0.44 at ss_hot and ss_cold) | every corner | ci |
 | startup | at most 4 samples | 0, and each channel's first code exactly the input's | every corner | ci |
-| sndr_typical | at least 45 dB | SNDR_TYPICAL | tt | sweep |
-| sndr_corners | at least 43.5 dB | SNDR_CORNERS | tt, ss_hot, ss_cold, ff_cold with 2 samples | sweep |
+| sndr_typical | at least 45 dB | 50.54 dB | tt | sweep |
+| sndr_corners | at least 43.5 dB | 46.66 dB worst (ff_cold sample 2, its fs/2 tone of the channels' offset difference at -49.9 dBFS); 49.43 at ff_cold sample 1, 49.58 to 49.79 at ss_hot and ss_cold, 50.39 and 50.87 at tt; every record ran through with trap | tt, ss_hot, ss_cold, ff_cold with 2 samples | sweep |
 | supply_spur | at most -45 dBFS | -52.1 dBFS worst (ff_cold; -56.0 at tt, -57.1 at ss_hot, -56.6 at ss_cold) | every corner | ci |
 | thermal_noise | at most 0.9 mV | 0.47 mV (kT/C from the DAC schematic) | ss_hot | ci |
 | offset_sigma_a, offset_sigma_b | 4 mV each | 2.80 mV (A) and 2.26 mV (B), with the SAR switch's share (sigma 0.53 and 0.77 mV) | tt, 16 samples | ci |
@@ -92,8 +93,19 @@ step settled (pending list). The full-scale range is 0.810 Vpp at tt
 (316 codes a volt), so the 0.8 Vpp input sits at -0.1 dBFS, and the pending
 list asks for a wider reference span.
 
-The testmode bench, cut to its first 500 ns (scratch, every corner), prints
-the top-plate common mode at the first comparison: TESTMODE_CM. Rows not yet
+The testmode bench, cut to its first 500 ns (scratch, every corner, commit
+7522b82), prints the top-plate common mode at the first comparison in
+conversion and in test mode. Test mode sits higher at every corner, because
+cm_short holds the middle nodes that float in conversion:
+
+| Corner | Conversion (mV) | Test mode (mV) | Shift (mV) |
+|---|---|---|---|
+| tt | 537.0 | 575.2 | 38.2 |
+| ss_hot | 550.7 | 579.6 | 28.9 |
+| ss_cold | 555.4 | 580.4 | 25.1 |
+| ff_cold | 515.1 | 566.7 | 51.7 |
+
+Rows not yet
 met, and parts not yet built, are listed in `signoff/pending`, which CI
 prints.
 
