@@ -185,9 +185,10 @@ def channel_lines(channel, level_mv, top_cm):
     ]
 
 
-def deck(env, name, levels_mv, trims, test_mode, top_cm):
-    lines = [
-        f"taisamp offset {name}",
+def head_lines(env, title):
+    """Title, header, cells and the supplies of an offset deck."""
+    return [
+        title,
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'spice/sar_channel.spice'}",
@@ -195,21 +196,31 @@ def deck(env, name, levels_mv, trims, test_mode, top_cm):
         f"vrefp vrefp 0 dc {VCM + VREF_SPAN / 2}",
         f"vrefn vrefn 0 dc {VCM - VREF_SPAN / 2}",
         f"vvcm vcm 0 dc {VCM}",
+    ]
+
+
+def control_lines(name, nodes, stop):
+    """Transient to stop, written to name.txt with the saved nodes."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(nodes),
+        f"tran 10p {stop:.4e}",
+        "rusage time",
+        f"wrdata {name}.txt " + " ".join(nodes),
+        ".endc",
+        ".end",
+    ]
+
+
+def deck(env, name, levels_mv, trims, test_mode, top_cm):
+    lines = head_lines(env, f"taisamp offset {name}") + [
         f"vtm tm 0 dc {'{vdd}' if test_mode else 0}",
         f"vstart start 0 pwl(0 0 {START:.4e} 0 {START + 50e-12:.4e} {{vdd}})",
     ]
     for channel, level, code in zip(CHANNELS, levels_mv, trims):
         lines += trim_sources(channel, code) + channel_lines(channel, level, top_cm)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(NODES),
-        f"tran 10p {STOP:.4e}",
-        "rusage time",
-        f"wrdata {name}.txt " + " ".join(NODES),
-        ".endc",
-        ".end",
-    ]
+    lines += control_lines(name, NODES, STOP)
     return "\n".join(lines) + "\n"
 
 
@@ -251,15 +262,7 @@ def switch_deck(env, name):
               for channel in CHANNELS}
     test_on = min(on for _, test_mode, on, _ in times if test_mode) - NON_OVERLAP / 2
     stop = times[-1][3] + READ_DELAY + 0.5e-9
-    lines = [
-        f"taisamp offset {name}, sampling path",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {ROOT / 'spice/sar_channel.spice'}",
-        "vdd vdd 0 dc {vdd}",
-        f"vrefp vrefp 0 dc {VCM + VREF_SPAN / 2}",
-        f"vrefn vrefn 0 dc {VCM - VREF_SPAN / 2}",
-        f"vvcm vcm 0 dc {VCM}",
+    lines = head_lines(env, f"taisamp offset {name}, sampling path") + [
         f"vtm tm 0 {pulses([(test_on, stop + 1e-9)], '{vdd}', 0)}",
         f"vfront front 0 {pulses(front, 1, 0)}",
         ".model front_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12",
@@ -275,16 +278,7 @@ def switch_deck(env, name):
             f"xchannel_{channel} top_{channel}p top_{channel}n " + "0 " * 14
             + f"rst_{channel} 0 0 outp_{channel} outn_{channel} 0 0 0 0 0 tm vrefp vrefn vcm vdd 0 sar_channel",
         ]
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "save " + " ".join(TOPS),
-        f"tran 10p {stop:.4e}",
-        "rusage time",
-        f"wrdata {name}.txt " + " ".join(TOPS),
-        ".endc",
-        ".end",
-    ]
+    lines += control_lines(name, TOPS, stop)
     return "\n".join(lines) + "\n"
 
 
