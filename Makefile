@@ -48,7 +48,40 @@ $(BUILD)/bench/staircase_input.inc: bench/make_staircase.py
 	$(PYTHON) bench/make_staircase.py $@
 
 .PHONY: build
-build: netlists cosim $(BUILD)/bench/staircase_input.inc $(BUILD)/bench/testmode_input.inc
+build: netlists cosim layout $(BUILD)/bench/staircase_input.inc $(BUILD)/bench/testmode_input.inc
+
+# drawn cells, each from its own Magic script run in a folder of its own;
+# the script writes CELL.gds there
+LAYOUTS := front_sampler sar_switches comparator
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@! grep -n '^Error\|invalid command\|can.t read' $(BUILD)/layout/$*/magic.log || { echo "magic script of $* failed"; exit 1; }
+	@test -s $(BUILD)/layout/$*/$*.gds || { echo "magic wrote no $*.gds"; tail -20 $(BUILD)/layout/$*/magic.log; exit 1; }
+	cp $(BUILD)/layout/$*/$*.gds $@
+
+# the comparator's rppd needs EXTBlock, which Magic leaves out of its GDS
+$(BUILD)/layout/comparator.gds: layout/comparator.tcl layout/add_extblock.py
+	@rm -rf $(BUILD)/layout/comparator && mkdir -p $(BUILD)/layout/comparator
+	cd $(BUILD)/layout/comparator && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@! grep -n '^Error\|invalid command\|can.t read' $(BUILD)/layout/comparator/magic.log || { echo "magic script of comparator failed"; exit 1; }
+	@test -s $(BUILD)/layout/comparator/comparator.gds || { echo "magic wrote no comparator.gds"; tail -20 $(BUILD)/layout/comparator/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/add_extblock.py $(BUILD)/layout/comparator/comparator.gds
+	cp $(BUILD)/layout/comparator/comparator.gds $@
+
+# datasheet pictures of the drawn cells, by the klayout module of the
+# machine's EDA Python
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYER_COLOURS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+.PHONY: layout-png
+layout-png: layout
+	@for cell in $(LAYOUTS); do \
+	  $(PYTHON_EXE) layout/render.py $(BUILD)/layout/$$cell.gds doc/layout_$$cell.png $(LAYER_COLOURS) || exit 1; \
+	done
 
 $(BUILD)/bench/testmode_input.inc: bench/make_testmode.py
 	@mkdir -p $(BUILD)/bench
@@ -128,12 +161,15 @@ cost: build
 	$(MAKE) -C $(COST)/reference netlists cosim > $(COST)/reference.log 2>&1 || { tail -20 $(COST)/reference.log; exit 1; }
 	mkdir -p $(COST)/reference/bench/cost
 	sed '/^\.include/a .option method=gear' bench/cost/cost.sp > $(COST)/reference/bench/cost/cost.sp
-	cp bench/cost/cost.toml $(COST)/reference/bench/cost/
-	@echo "cost: running the reference and this design side by side"; \
+	sed 's|, "layout/drawn.toml"||' bench/cost/cost.toml > $(COST)/reference/bench/cost/cost.toml
+	@echo "cost: running the reference, this design's schematic and its extracted core side by side"; \
 	(cd $(COST)/reference && signoff sim bench/cost/cost.toml cost --corner tt --samples 0 --out $(abspath $(COST))/runs/reference > $(abspath $(COST))/runs/reference.log 2>&1) & reference=$$!; \
-	signoff sim bench/cost/cost.toml cost --corner tt --samples 0 --out $(COST)/runs/design > $(COST)/runs/design.log 2>&1; status=$$?; \
-	wait $$reference; test $$? = 0 -a $$status = 0 || { tail -5 $(COST)/runs/*.log; exit 1; }
-	$(PYTHON) bench/cost/report.py $(COST)/runs/reference/spec/cost/tt/run.log $(COST)/runs/design/spec/cost/tt/run.log
+	signoff sim bench/cost/cost.toml cost --corner tt --samples 0 --schematic --out $(COST)/runs/schematic > $(COST)/runs/schematic.log 2>&1 & schematic=$$!; \
+	signoff sim bench/cost/cost.toml cost --corner tt --samples 0 --out $(COST)/runs/extracted > $(COST)/runs/extracted.log 2>&1; status=$$?; \
+	wait $$reference; test $$? = 0 -a $$status = 0 || { tail -5 $(COST)/runs/*.log; exit 1; }; \
+	wait $$schematic || { tail -5 $(COST)/runs/schematic.log; exit 1; }
+	$(PYTHON) bench/cost/report.py $(COST)/runs/reference/spec/cost/tt/run.log \
+	  $(COST)/runs/schematic/spec/cost/tt/run.log $(COST)/runs/extracted/spec/cost/tt/run.log
 
 # the sndr and testmode rows outside CI, at the corners and samples that
 # their rows name: the nine sndr records and the four test-mode runs

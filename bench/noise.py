@@ -18,7 +18,7 @@ CONFIG = ROOT / "signoff/taisamp.toml"
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 VCM = 0.6
-VREF_SPAN = 0.47
+VREF_SPAN = 0.505
 
 # Top-plate common mode at the first comparison, set for the corner in main()
 

@@ -4,9 +4,10 @@ taisamp datasheet
 taisamp converts a 0.8 Vpp differential input at 50 MS/s to 8-bit offset-binary
 codes. Two channels take alternate samples through one bootstrapped front
 switch and their own bootstrapped SAR switches, with no buffer between them.
-Every figure here comes from transistor-level simulation of the schematic with
-its co-simulated logic on the bench board; none comes yet from an extracted
-layout or from the model. The run that made each figure is named beside it.
+Every figure here comes from transistor-level simulation with the
+co-simulated logic on the bench board, none yet from the model. The run that
+made each figure is named beside it, and says whether the front sampler and
+the SAR switches were simulated as drawn and extracted or as schematics.
 
 Operating conditions
 --------------------
@@ -48,12 +49,12 @@ bench applies to the co-simulated logic. The bench board feeds the input through
 References
 ----------
 
-The references sit at vcm = 0.6 V and vrefp - vrefn = 0.47 V. The staircase at
-tt (commit 61f9373) gives 316 codes a volt, so full scale is 0.810 Vpp and the
-0.8 Vpp input lies at -0.1 dBFS, closer to full scale than the -0.3 to
--0.5 dBFS that the reference span was chosen for (309 codes a volt before the
-bootstrap turn-off was changed). The sndr records at every corner put the
-signal at -0.21 to -0.24 dBFS without clipping.
+The references sit at vcm = 0.6 V and vrefp - vrefn = 0.505 V. The span
+was set from the staircase with the drawn front sampler and SAR switches
+extracted, whose top-plate parasitic raised the gain: at tt the staircase
+gives 307.2 codes a volt, so full scale is 0.833 Vpp and the 0.8 Vpp input
+lies at -0.35 dBFS, and at ss_cold 301.7 codes a volt (scratch staircase runs
+of the commit that drew the cells).
 
 Curves
 ------
@@ -67,3 +68,45 @@ one beyond each end, and their error from the best-fit line.
 
 Spectrum of the 128-point record at bin 61 (23.83 MHz) at tt, after the
 test-mode trim search (sndr bench of a whole CI run of commit 3438116).
+
+Layout
+------
+
+The front sampler, both SAR switches and the comparator are drawn in Magic
+Tcl (``layout/``, ``make layout``), and each passes the kit's DRC deck with
+zero errors and LVS. The slice benches simulate the front sampler and the
+SAR switches as extracted with capacitance only. The comparator's extracted
+netlist decides correctly, but a conversion then outlasts the code's take at
+ss, so the slice keeps its schematic until the layout is faster.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - front_sampler
+     - 93.0 x 46.5
+     - 4,324.5
+   * - sar_switches
+     - 58.6 x 65.2
+     - 3,820.7
+   * - comparator
+     - 51.0 x 119.8
+     - 6,111.2
+
+.. image:: layout_front_sampler.png
+
+front_sampler: the p side on the left, its mirror on the right, the boost
+capacitors above each side and the clock buffer between them.
+
+.. image:: layout_sar_switches.png
+
+sar_switches: channel A above the shared vss rail and channel B mirrored
+below it, each boost capacitor over its own switch.
+
+.. image:: layout_comparator.png
+
+comparator: the trim switches at the bottom, the mirrored trim and
+coupling arrays above them, then the input pair, the latch and the
+self-timing, with the inputs on the left and outp and outn on the right.

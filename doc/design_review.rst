@@ -404,3 +404,66 @@ pin load), under the 0.1 ns margin that the staircase keeps at the locked
 corners. That case is listed (crossed_dac_window on the pending list); no
 other block was changed, and comparator_decision was not run again at the
 crossed corners. With that the crossed corners are closed.
+
+Layout of the sampling core
+---------------------------
+
+DR11 asked for the sampling core and the DAC's unit array to be drawn with
+their matching. The front sampler, both SAR switches and one comparator are
+drawn, each by its own Magic script in ``layout/``, and every slice bench
+simulates their netlists as extracted with capacitance only. The table
+records the matching that each cell's layout carries and the extracted
+figure that checks it (``signoff run signoff/CELL.toml``, on the layouts of
+the commit that added them). The DAC's array is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 42
+
+   * - Cell
+     - Matching
+     - Extracted check
+   * - front_sampler
+     - The n side is the exact mirror of the p side about the cell's
+       vertical axis, so inp to mid_p and inn to mid_n are mirror-image
+       tracks of equal length. Each main switch is one 8-finger device with
+       the input on the five even strips and the middle node on the four
+       odd ones. The boosted gate runs on the lowest track above the device
+       row, and the devices that drive it bring their drains straight up to
+       it. Each boost capacitor sits above its own side, clear of the gate
+       wiring. The shared clock buffer sits between the sides.
+     - Every p and n figure of the extraction is equal (gate 9.74 fF a side,
+       middle node 21.43 fF). ron_max 40.6, 58.2, 52.5 and 31.5 ohm at tt,
+       ss_hot, ss_cold and ff_cold against 60 (schematic 39.3, 55.8, 49.7
+       and 30.8).
+   * - sar_switches
+     - Channel B is channel A mirrored about a shared vss rail, so mid_p
+       reaches top_ap and top_bp by mirrored paths, and the same for mid_n.
+       The p and n switches are one tile placed twice. Each main switch has
+       a Metal1 and Metal2 copy of its strips under its top-plate bar whose
+       middle strips belong to the other middle node, so each top plate sees
+       the same coupling from mid_p and mid_n and a differential step on the
+       middle nodes cancels on a held channel. The delayed plate-reset chain
+       is wired stage to stage.
+     - top_ap and top_bp carry the same load (17.90 fF). Each top plate sees
+       6.5 to 6.6 fF from each middle node, 0.07 fF apart. hold_droop at most
+       0.0006 LSB and feedthrough 0.013 LSB at the four locked corners and
+       ff_hot_high, against 0.25 and 0.1.
+   * - comparator
+     - The input pair is 12 units of two 2/0.45 um fingers in the order
+       B A A B three times, common-centroid, with a shorted dummy at each
+       end. The tail (ten 1 um fingers), the latch NMOS M3/M4 and the output
+       pull-downs share one row mirrored device by device, stripe order
+       included, and the latch loads and resets share the mirrored row above.
+       dp and dn run in the pair's drain channel between a vss track and a
+       second tail track with an empty track beside each, and where la and
+       lb cross they have an empty track between them and vss guards beyond.
+       The xp and xn trim and coupling arrays are mirrored about the vertical
+       axis with each bit spread over its array, and inp and inn run on one
+       Metal3 track each between vss guards, crossed by no trunk.
+     - dp and dn within 0.2 fF, la and lb within 0.5 fF; both signs of a
+       quarter LSB decide correctly at every corner, the two signs 0.01 to
+       0.08 ns apart. decision_time 0.561, 0.910, 0.995 and 0.368 ns at tt,
+       ss_hot, ss_cold and ff_cold against 0.7 (schematic 0.403, 0.653,
+       0.737 and 0.264): the latch nodes' 11 fF of wiring and the outputs'
+       14 fF hold it there (pending list).

@@ -483,3 +483,105 @@ Test mode trims a different offset than conversion sees
    with the front clock's falling edge in test mode, so that the middle
    nodes float in both modes. Until then offset_trimmed is on the pending
    list.
+
+Layout
+------
+
+The kit's MIM unit of the comparator was below the minimum area
+   The comparator's trim and coupling units were drawn as 1.14 x 1.14 um
+   cap_cmim, as in the schematic, and the kit's DRC deck flagged every unit
+   under MIM.f, which asks for at least 1.30 um2 a device (1.14 um gives
+   1.2996 um2). The comparator's unit is now 1.15 x 1.15 um in the schematic
+   and the layout. The capacitor DAC uses the same 1.14 um unit and must
+   grow the same way when it is drawn.
+
+A bent rppd extracted with both ends on one node
+   The kit's Magic generator, asked for a snaked rppd, drew a resistor that
+   Magic extracted with its two terminals shorted. The re-arm timer's 56 um
+   resistor is drawn as four straight 14 um segments joined on Metal2,
+   which LVS merges into one resistor of the schematic's length. Magic also
+   writes no EXTBlock layer over an rppd, and the kit's LVS deck only sees
+   it in the cell that holds the resistor body, so the build adds EXTBlock
+   to that cell of the GDS after Magic.
+
+Gate vias of the kit's transistor cells broke the metal spacing rules
+   With their default gate via, the kit's Magic transistor cells put the
+   gate's Via1 pad within the Metal2 spacing of the source and drain strips
+   (M2.b, V1.b), and devices 0.3 um wide missed the Metal1 area rule (M1.d).
+   Every device is now placed without the generator's gate via and its gate
+   is contacted on one side, with the Via1 moved 0.17 um out on a larger
+   Metal1 pad.
+
+Tap contacts without their own implant
+   Contacts painted as psc or nsc alone left too little Activ and implant
+   around them (Cnt.c, Cnt.g2), and the taps of two mirrored rails came
+   closer than the Activ spacing (Act.b). Taps are painted on a psd or nsd
+   area 0.1 um larger than the contacts, and mirrored rails share one tap.
+
+Late plate reset of the extracted SAR switches moved the held value
+   The first drawn sar_switches ran the delayed reset chain over
+   full-width tracks and 28 um Metal4 links, which put 25 fF on the
+   delayed clock nets that the deliberately weak MP4 and MN5 drive. At
+   ss_hot the plate and well reset then came 2.6 ns after the switch
+   opened, and the well's step to ground coupled through the main
+   device's drain junction into the held plates inside the hold bench's
+   window (0.42 LSB of droop against 0.25). Each stage of the chain is now
+   wired to the next over about a micron (3.5 fF a net), and the droop is
+   0.0006 LSB.
+
+Middle-node feedthrough into a held channel after extraction
+   The first drawn sar_switches coupled 10.1 fF from each middle node to
+   its own top plate but only 0 to 3.7 fF from the other middle node, so a
+   full-scale differential step on the middle nodes moved a held channel
+   by 3 LSB (the schematic shows none). Of the 10.1 fF, 4.8 fF sits between
+   the kit device's own drain and source strips, so separating the wires
+   could not reach 0.1 LSB (about 0.5 fF of imbalance). Each main switch
+   now has a mirrored Metal1 and Metal2 copy of its strips under its top
+   plate bar, whose middle strips belong to the other middle node, so each
+   top plate sees 6.5 to 6.6 fF from both. The feedthrough is 0.013 LSB.
+
+Wiring on the boosted gate raised the front switch's on-resistance
+   After extraction, the front switch's on-resistance at ss_hot first read
+   61.8 ohm against the 60 ohm of its row (schematic 55.8), then 59.95 ohm
+   after the boost devices moved next to the switch. The cause was 18.6 fF
+   of wiring on the boosted gate, which divides the boost: the gate track
+   was the highest track above the row, reached from the drains of MD and
+   MG through the channel below the row and a Metal4 riser. The gate now
+   runs on the lowest track above the row, and MD and MG bring their drains
+   straight up to it. Gate wiring fell to 9.7 fF a side and the on-resistance
+   at ss_hot to 58.2 ohm.
+
+A tall comparator floor plan coupled the switching nets into the inputs
+   The comparator's first floor plan put the trim arrays above ten rows of
+   devices, so inp and inn ran Metal4 columns the full 145 um height. inp
+   coupled 16.8 fF to s1b and 15.9 fF to trim1, inn 16.7 fF to tmr and
+   10.5 fF to dly1, unequal and switching during the cycle, and the
+   extracted comparator decided a quarter LSB wrongly at every corner with
+   44 to 57 mV of kickback. The second floor plan puts the mirrored MIM
+   arrays right above the input pair, runs inp and inn on one Metal3 track
+   each between vss guards, and keeps every trunk 2.5 um from xp and xn;
+   a five-finger tail coupled 0.39 fF to la against 0.02 fF to lb, enough
+   to flip the decision, so the tail is drawn as ten mirrored fingers.
+
+Wiring on the latch nodes slowed the drawn comparator
+   The second comparator layout decided correctly but took 1.35 ns for a
+   quarter LSB at ss_cold against the schematic's 0.74, with 16.5 fF of
+   wiring on la and lb, 27.5 fF on dp and dn and 22 fF on the outputs, all
+   routed through shared Metal3 channels and Metal4 trunks. Each kit device
+   now has one Via1 at the end of each stripe where its wire leaves, in
+   place of Metal2 along the stripe, and the tail, the latch NMOS and the
+   output pull-downs share one row whose drains join one track a latch
+   node. la and lb fell to 11 fF, dp and dn to 17 fF, and the decision time
+   at ss_cold to 0.995 ns. Scaling the extracted capacitors showed that
+   reaching 0.9 ns needs about 5 fF a latch node, which this row and channel
+   plan cannot give: each latch node needs a trunk through both the NMOS
+   and the PMOS rows. A hand-drawn latch with the devices turned so that
+   gate and drain meet on one side is the next step.
+
+A few tenths of a femtofarad set the drawn comparator's offset
+   With the la and lb tracks side by side and no guards, the track nearer a
+   ck or tail track, or the node with the longer stubs, took a few tenths
+   of a femtofarad more, which offset the comparator by more than a quarter
+   LSB, and at ss_cold one sign decided wrongly. Crossing latch-node tracks
+   now have an empty track between them and vss guards beyond, and a second
+   tail track lies above dn in the pair's drain channel.

@@ -498,3 +498,28 @@ The sampled differences of attempts 2 and 3 come from the cost deck with
 the top plates saved, against the same deck at reltol=1e-4 (15720 time
 points, 1.73 times the CPU of the sign-off setting), the five conversions
 of channel A in 225 ns.
+
+The extracted core
+------------------
+
+The slice configurations simulate front_sampler and sar_switches as
+extracted with capacitance only (``layout/drawn.toml``). Magic gives each
+finger of a multi-finger device its own instance, so the extracted cells
+hold 48 and 88 MOS instances against the schematics' 34 and 68, and 129 and
+about 400 wiring capacitors. ``make cost`` runs the cost deck on the
+schematic and on the extracted cells side by side: 283 against 275 CPU
+seconds, an extraction_ratio of 1.030, with 37851 against 38928 iterations
+(the run of the commit that drew the cells, beside commit 136bef8 at 437).
+Per iteration the extracted cells cost 6 % more.
+
+Merging each group of parallel fingers back into one instance, with the
+widths, junction areas and perimeters added and ng set to the finger
+count, was tried on the front sampler and not used: its on-resistance at
+ss_hot read 56.26 ohm merged against 58.21 ohm finger by finger (scratch
+runs of the front_sampler_ron bench), a larger change than the merge
+should make.
+
+With the comparator extracted as well (its first layout), the cost deck
+took 299 against 314 CPU seconds, but its conversions ran to the time-out,
+so that figure says little; the comparator stays a schematic in the slice
+(pending list).

@@ -31,4 +31,11 @@ xchannel_b top_bp top_bn
 
 * decoupling
 xdecap vrefp vrefn vcm vdd vss decap
+
+* wires between the cells, estimated until the slice is drawn
+xwire_fclk fclk vss cparasitic c=10f
+xwire_mid_p mid_p vss cparasitic c=15f
+xwire_mid_n mid_n vss cparasitic c=15f
+xwire_phi_a phi_a vss cparasitic c=20f
+xwire_phi_b phi_b vss cparasitic c=20f
 .ends taisamp_analog

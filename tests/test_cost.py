@@ -58,3 +58,22 @@ def test_two_runs_in_one_log_fail(tmp_path):
     log = write_log(tmp_path, "run.log", extra="Total analysis time (seconds) = 3\n")
     with pytest.raises(report.CostError, match="2 lines for cpu_s"):
         report.read_cost(log)
+
+
+def test_extraction_ratio_is_extracted_over_schematic(tmp_path, capsys):
+    reference = write_log(tmp_path, "reference.log", cpu="800")
+    schematic = write_log(tmp_path, "schematic.log", cpu="400")
+    extracted = write_log(tmp_path, "extracted.log", cpu="500")
+    report.main(reference, schematic, extracted)
+    out = capsys.readouterr().out
+    assert "cost_ratio = 0.500" in out
+    assert "extraction_ratio = 1.250" in out
+    report.main(reference, extracted, schematic)
+    assert "extraction_ratio = 0.800" in capsys.readouterr().out
+
+
+def test_missing_extracted_log_fails(tmp_path):
+    reference = write_log(tmp_path, "reference.log", cpu="800")
+    schematic = write_log(tmp_path, "schematic.log", cpu="400")
+    with pytest.raises(report.CostError, match="no such log"):
+        report.main(reference, schematic, tmp_path / "absent.log")

@@ -100,14 +100,6 @@ C {lab_pin.sym} 1580 230 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 1540 200 0 0 {name=l59 lab=lb}
 C {lab_pin.sym} 1580 200 0 0 {name=l60 lab=vss}
 T {reset} 1600 150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1820 200 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 0 {name=l61 lab=outp}
-C {lab_pin.sym} 1820 230 0 0 {name=l62 lab=vss}
-T {wire to logic} 1840 150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l63 lab=outn}
-C {lab_pin.sym} 0 430 0 0 {name=l64 lab=vss}
-T {wire to logic} 20 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 400 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 370 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 280 430 0 0 {name=l66 lab=nv1}
@@ -534,59 +526,59 @@ C {lab_pin.sym} 1840 2030 0 0 {name=l346 lab=vss}
 C {lab_pin.sym} 1800 2000 0 0 {name=l347 lab=sb}
 C {lab_pin.sym} 1840 2000 0 0 {name=l348 lab=vss}
 T {holds trim node at vss} 1860 1950 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=Ccp[3:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=Ccp[3:0] model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l349 lab=inp}
 C {lab_pin.sym} 0 2230 0 0 {name=l350 lab=xp}
 T {4 units, sets the step} 30 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 2200 0 0 {name=Ccn[3:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 2200 0 0 {name=Ccn[3:0] model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 2170 0 0 {name=l351 lab=inn}
 C {lab_pin.sym} 260 2230 0 0 {name=l352 lab=xn}
 T {4 units, sets the step} 290 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 2200 0 0 {name=Ctp0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 2200 0 0 {name=Ctp0 model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 2170 0 0 {name=l353 lab=xp}
 C {lab_pin.sym} 520 2230 0 0 {name=l354 lab=tp0}
 T {1 unit} 550 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 780 2200 0 0 {name=Ctn0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 2200 0 0 {name=Ctn0 model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 2170 0 0 {name=l355 lab=xn}
 C {lab_pin.sym} 780 2230 0 0 {name=l356 lab=tn0}
 T {1 unit} 810 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 2200 0 0 {name=Ctp1[1:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 2200 0 0 {name=Ctp1[1:0] model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 2170 0 0 {name=l357 lab=xp}
 C {lab_pin.sym} 1040 2230 0 0 {name=l358 lab=tp1}
 T {2 units} 1070 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 2200 0 0 {name=Ctn1[1:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 2200 0 0 {name=Ctn1[1:0] model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 2170 0 0 {name=l359 lab=xn}
 C {lab_pin.sym} 1300 2230 0 0 {name=l360 lab=tn1}
 T {2 units} 1330 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 2200 0 0 {name=Ctp2[3:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 2200 0 0 {name=Ctp2[3:0] model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 2170 0 0 {name=l361 lab=xp}
 C {lab_pin.sym} 1560 2230 0 0 {name=l362 lab=tp2}
 T {4 units} 1590 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1820 2200 0 0 {name=Ctn2[3:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 2200 0 0 {name=Ctn2[3:0] model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 2170 0 0 {name=l363 lab=xn}
 C {lab_pin.sym} 1820 2230 0 0 {name=l364 lab=tn2}
 T {4 units} 1850 2150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=Ctp3[7:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=Ctp3[7:0] model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l365 lab=xp}
 C {lab_pin.sym} 0 2430 0 0 {name=l366 lab=tp3}
 T {8 units} 30 2350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 2400 0 0 {name=Ctn3[7:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 2400 0 0 {name=Ctn3[7:0] model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 2370 0 0 {name=l367 lab=xn}
 C {lab_pin.sym} 260 2430 0 0 {name=l368 lab=tn3}
 T {8 units} 290 2350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 520 2400 0 0 {name=Ctp4[15:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 2400 0 0 {name=Ctp4[15:0] model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 2370 0 0 {name=l369 lab=xp}
 C {lab_pin.sym} 520 2430 0 0 {name=l370 lab=tp4}
 T {16 units} 550 2350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 780 2400 0 0 {name=Ctn4[15:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 2400 0 0 {name=Ctn4[15:0] model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 2370 0 0 {name=l371 lab=xn}
 C {lab_pin.sym} 780 2430 0 0 {name=l372 lab=tn4}
 T {16 units} 810 2350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 2400 0 0 {name=Ctn5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 2400 0 0 {name=Ctn5 model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 2370 0 0 {name=l373 lab=xn}
 C {lab_pin.sym} 1040 2430 0 0 {name=l374 lab=tn5}
 T {1 unit} 1070 2350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 2400 0 0 {name=Ctp5 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 2400 0 0 {name=Ctp5 model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 2370 0 0 {name=l375 lab=xp}
 C {lab_pin.sym} 1300 2430 0 0 {name=l376 lab=vss}
 T {balances the offset unit} 1330 2350 0 0 0.15 0.15 {}

@@ -200,18 +200,6 @@ C {lab_pin.sym} 300 1200 0 0 {name=p128 lab=clk_reset}
 C {lab_pin.sym} 340 1230 0 1 {name=p129 lab=vss}
 C {lab_pin.sym} 340 1200 0 1 {name=p130 lab=vss}
 T {well to vss after gate is off} 390 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1200 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 640 1170 0 1 {name=p131 lab=mid_p}
-C {lab_pin.sym} 640 1230 0 1 {name=p132 lab=vss}
-T {wire load} 710 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 960 1200 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 960 1170 0 1 {name=p133 lab=mid_n}
-C {lab_pin.sym} 960 1230 0 1 {name=p134 lab=vss}
-T {wire load} 1030 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1200 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 1170 0 1 {name=p135 lab=clk_bar}
-C {lab_pin.sym} 1280 1230 0 1 {name=p136 lab=vss}
-T {wire load} 1350 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=p137 lab=clk_late_bar}
 C {lab_pin.sym} -20 1440 0 0 {name=p138 lab=clk_buf}

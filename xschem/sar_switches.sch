@@ -391,14 +391,6 @@ C {lab_pin.sym} 940 2400 0 0 {name=p255 lab=phi_b_reset}
 C {lab_pin.sym} 980 2430 0 1 {name=p256 lab=vss}
 C {lab_pin.sym} 980 2400 0 1 {name=p257 lab=vss}
 T {well to vss after gate is off} 1030 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 2400 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1280 2370 0 1 {name=p258 lab=phi_a}
-C {lab_pin.sym} 1280 2430 0 1 {name=p259 lab=vss}
-T {wire load} 1350 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 2370 0 1 {name=p260 lab=phi_b}
-C {lab_pin.sym} 1600 2430 0 1 {name=p261 lab=vss}
-T {wire load} 1670 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MN4a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2610 0 1 {name=p262 lab=phi_a_late_bar}
 C {lab_pin.sym} -20 2640 0 0 {name=p263 lab=phi_a_buf}

@@ -106,7 +106,7 @@ let s_clr0 = a_clr0 - b_clr0
 
 * unit step from the MSB, then every step in units
 let unit = -s_set6 / 64
-let cu = 2 * 0.47 / unit
+let cu = 2 * 0.505 / unit
 echo "c_total_units = $&cu"
 let ustep = unit * 1e3
 echo "unit_step_mv = $&ustep"

@@ -1,7 +1,7 @@
 * taisamp bench board
 
 * references around vcm, span set from the top-plate parasitic
-.param vcm_level=0.6 vref_span=0.47
+.param vcm_level=0.6 vref_span=0.505
 .param vrefp_level={vcm_level+vref_span/2} vrefn_level={vcm_level-vref_span/2}
 
 * supply through the package, ramped so that the operating point is the

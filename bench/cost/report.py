@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Cost of the slice against a reference commit, from two ngspice logs"""
+"""Cost of the slice against a reference commit and of its extracted core, from ngspice logs"""
 
 import re
 import sys
@@ -38,20 +38,28 @@ def read_cost(log):
     return figures
 
 
-def main(reference_log, candidate_log):
-    print(f"cost: reading {reference_log} and {candidate_log}", flush=True)
+def main(reference_log, candidate_log, extracted_log=None):
+    logs = [str(log) for log in (reference_log, candidate_log, extracted_log) if log]
+    print(f"cost: reading {', '.join(logs)}", flush=True)
     reference, candidate = read_cost(reference_log), read_cost(candidate_log)
+    rows = [("reference", reference), ("this design, schematic", candidate)]
+    extracted = None
+    if extracted_log:
+        extracted = read_cost(extracted_log)
+        rows.append(("this design, extracted core", extracted))
     print("| Run | CPU (s) | Time points | Rejected | Iterations |")
     print("|---|---|---|---|---|")
-    for name, figures in (("reference", reference), ("this design", candidate)):
+    for name, figures in rows:
         print(f"| {name} | {figures['cpu_s']:.0f} | {figures['points']:.0f} | {figures['rejected']:.0f} | {figures['iterations']:.0f} |")
     print(f"cost_ratio = {candidate['cpu_s'] / reference['cpu_s']:.3f}")
+    if extracted:
+        print(f"extraction_ratio = {extracted['cpu_s'] / candidate['cpu_s']:.3f}")
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: report.py REFERENCE_LOG CANDIDATE_LOG", file=sys.stderr)
+    if len(sys.argv) not in (3, 4):
+        print("usage: report.py REFERENCE_LOG SCHEMATIC_LOG [EXTRACTED_LOG]", file=sys.stderr)
         sys.exit(2)
     try:
         sys.exit(main(*sys.argv[1:]))

@@ -109,6 +109,34 @@ Rows not yet
 met, and parts not yet built, are listed in `signoff/pending`, which CI
 prints.
 
+## Layout
+
+The sampling core is drawn: the front sampler, both channels' SAR switches
+and the comparator, each by its own short Magic script in `layout/` that
+places the kit's devices and wires them with straight metal. `make layout`
+builds each cell's GDS in `build/layout/`, and `make layout-png` renders the
+pictures in `doc/`. Each drawn cell has its own configuration,
+`signoff/CELL.toml`, which holds it to zero DRC errors in the kit's deck, an
+LVS match and one row of its own at the four corners, on its netlist
+extracted with capacitance only. `layout/drawn.toml` gives the three layouts
+to every slice configuration, so every slice bench simulates the extracted
+core with the schematics of phase_gen, cdac, cm_short and decap. The wires
+between cells, which are not drawn yet, keep estimated loads in
+`spice/taisamp_analog.spice` and `spice/sar_channel.spice`.
+
+| Cell | Size (um) | Area (um2) | Wiring (fF) | Row | Extracted | Schematic |
+|---|---|---|---|---|---|---|
+| front_sampler | 93.0 x 46.5 | 4,324.5 | 239 | ron_max at most 60 ohm | 40.6, 58.2, 52.5, 31.5 ohm | 39.3, 55.8, 49.7, 30.8 ohm |
+| sar_switches | 58.6 x 65.2 | 3,820.7 | 649 | hold_droop at most 0.25 LSB; feedthrough at most 0.1 LSB | 0.0006 LSB worst; 0.013 LSB | 0.0002 LSB worst; 0.0001 LSB |
+| comparator | 51.0 x 119.8 | 6,111.2 | 847 | decision_time at most 0.7 ns | 0.561, 0.910, 0.995, 0.368 ns | 0.403, 0.653, 0.737, 0.264 ns |
+
+Extracted and schematic figures are at tt, ss_hot, ss_cold and ff_cold
+(sar_switches also at ff_hot_high: ff devices, 1.32 V, 85 C), from
+`signoff run signoff/CELL.toml` and `signoff sim ... --schematic` on the
+layouts of this commit. Every cell passes DRC with zero errors and LVS.
+The comparator's decision time misses its row at ss_hot and ss_cold (pending
+list).
+
 ## Sign-off
 
 The project needs the `signoff` tool, installed on the machine. It runs every
@@ -134,7 +162,9 @@ one fixed 225 ns deck of the whole slice at tt on this design and on commit
 136bef8 side by side, and prints the ratio of their CPU: 0.629 for commit
 3698e78, with 346 CPU-seconds for the deck, or 1.54 CPU-seconds a
 simulated nanosecond with about eight runs at once on the 8-core 2.0 GHz
-machine of this design's runs (Simulator settings, The cost deck).
+machine of this design's runs (Simulator settings, The cost deck). The
+drawn front sampler and SAR switches, extracted, cost 1.030 times their
+schematics on the same deck (Simulator settings, The extracted core).
 
 The budget below is runs times simulated time times that rate. A CI run of
 100 minutes on 8 cores has 800 CPU-minutes.
@@ -173,12 +203,17 @@ make check    # every check that CI runs: build, signoff run, the tests, the pen
 `make sweeps` runs the sndr and testmode rows, which CI leaves out (see
 Simulation cost): thirteen runs, about 980 CPU-minutes on an 8-core
 machine like the one of this design's runs. `make cost` runs the cost deck
-on this design and on commit 136bef8 side by side, in about ten minutes. Give `make check` and
+on commit 136bef8, on this design's schematic and on its extracted core
+side by side, in about ten minutes. Give `make check` and
 `make sweeps` the machine to themselves, one run a core: signoff's
 time-outs count wall time, so runs that share cores stop unfinished.
 
 `make test` runs the unit tests of the measurement code alone, and
-`make build` netlists the cells and builds the co-simulated logic.
+`make build` netlists the cells, draws the layouts and builds the
+co-simulated logic. `make layout` draws the three cells alone, and
+`signoff run signoff/front_sampler.toml` (or sar_switches, comparator)
+checks one of them: DRC, LVS, extraction and its row at every corner, in
+about two minutes.
 `make synth` maps the logic onto the kit's typical standard cells with
 Yosys and fails on a latch or an unmapped cell. `make lossless` drives the
 logic interface of the slice benches (bridges, marker bridges and d_cosim,
