@@ -7,7 +7,8 @@ switch and their own bootstrapped SAR switches, with no buffer between them.
 Every figure here comes from transistor-level simulation with the
 co-simulated logic on the bench board, none yet from the model. The run that
 made each figure is named beside it, and says whether the front sampler and
-the SAR switches were simulated as drawn and extracted or as schematics.
+the SAR switches were simulated as drawn and extracted or as schematics. The
+comparator is its schematic wherever the drawn comparator is not named.
 
 Operating conditions
 --------------------
@@ -51,10 +52,14 @@ References
 
 The references sit at vcm = 0.6 V and vrefp - vrefn = 0.505 V. The span
 was set from the staircase with the drawn front sampler and SAR switches
-extracted, whose top-plate parasitic raised the gain: at tt the staircase
-gives 307.2 codes a volt, so full scale is 0.833 Vpp and the 0.8 Vpp input
-lies at -0.35 dBFS, and at ss_cold 301.7 codes a volt (scratch staircase runs
-of the commit that drew the cells).
+extracted, whose top-plate parasitic raised the gain, and with the
+comparator's schematic: at tt the staircase gives 307.2 codes a volt, so
+full scale is 0.833 Vpp and the 0.8 Vpp input lies at -0.35 dBFS, and at
+ss_cold 301.7 codes a volt (scratch staircase runs of the commit that drew
+the cells). With the drawn comparator, its input capacitance raises the
+gain and the 0.8 Vpp input clips: a differential DC step of +-0.3 V gives
+323 codes a volt at tt and 328 at ff_cold, full scale 0.79 and 0.78 Vpp
+(scratch runs of the slice with all three drawn cells extracted).
 
 Curves
 ------
@@ -77,7 +82,8 @@ Tcl (``layout/``, ``make layout``), and each passes the kit's DRC deck with
 zero errors and LVS. The slice benches simulate the front sampler and the
 SAR switches as extracted with capacitance only. The comparator's extracted
 netlist decides correctly, but a conversion then outlasts the code's take at
-ss, so the slice keeps its schematic until the layout is faster.
+tt and ss, where its last decisions come after the code is taken, so the
+slice keeps its schematic until the layout is faster.
 
 .. list-table::
    :header-rows: 1

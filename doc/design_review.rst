@@ -309,6 +309,12 @@ which part brings it, and the case stands on the pending list.
      - Every slice deck integrates with trap and prints collapsed_runs,
        which project rows hold at 0; comparator_dac_window at the locked and
        crossed corners.
+   * - DR31
+     - Slice figures, all on the comparator's schematic, read as the drawn
+       core's; drawn, conversions lose late decisions and the input clips.
+     - sndr_typical, sndr_corners
+     - The documents name the comparator's schematic.
+     - comparator_slice and full_scale (pending).
    * - R1
      - The flow's set_max_delay from outp and outn to the DAC controls matches
        no path, because the logic stores decisions on registers clocked by
@@ -410,8 +416,10 @@ Layout of the sampling core
 
 DR11 asked for the sampling core and the DAC's unit array to be drawn with
 their matching. The front sampler, both SAR switches and one comparator are
-drawn, each by its own Magic script in ``layout/``, and every slice bench
-simulates their netlists as extracted with capacitance only. The table
+drawn, each by its own Magic script in ``layout/``. Every slice bench
+simulates the front sampler and the SAR switches as extracted with
+capacitance only and keeps the comparator's schematic (comparator_slice on
+the pending list). The table
 records the matching that each cell's layout carries and the extracted
 figure that checks it (``signoff run signoff/CELL.toml``, on the layouts of
 the commit that added them). The DAC's array is not drawn yet.

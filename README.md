@@ -38,7 +38,7 @@ after reset, stop the comparator.
 | clk | in | 50 MHz, 50 % duty; the falling edge is the sampling instant |
 | rst_n | in | Asynchronous reset, active low |
 | test_mode | in | 1 opens the front switch and ties the DAC inputs to vcm, from the next window on |
-| trim_a[4:0], trim_b[4:0] | in | Comparator offset trim, two's complement, 1 mV a step |
+| trim_a[4:0], trim_b[4:0] | in | Comparator offset trim, two's complement, 1 mV a step; a higher code raises the output code, and the trim nearest zero offset is the lowest code with which test mode reads 128 or more (15 if none does) |
 | dout[7:0] | out | Offset-binary code; raw codes in test mode too |
 | vdd, vss | supply | 1.2 V, shared by the analog blocks and the logic |
 
@@ -82,6 +82,10 @@ corner (`signoff sim`) on the same cells.
 | model_match, model_noise | | not built yet | | |
 | logic_bench, logic_reset, flow rows | | not built yet | | |
 
+Every slice figure here is on the comparator's schematic; with the drawn
+comparator, the SNDR rows fail: conversions lose their last decisions at tt
+and ss, and the 0.8 Vpp input clips at ff_cold (pending list).
+
 The staircase also prints the conversion time (13.0 ns at tt, 17.5 ns at
 ss_hot, 18.4 ns at ss_cold, 10.1 ns at ff_cold, against 18 ns), from ci. At
 ss_cold a conversion runs past the 18 ns deadline, but the code is taken
@@ -118,9 +122,11 @@ builds each cell's GDS in `build/layout/`, and `make layout-png` renders the
 pictures in `doc/`. Each drawn cell has its own configuration,
 `signoff/CELL.toml`, which holds it to zero DRC errors in the kit's deck, an
 LVS match and one row of its own at the four corners, on its netlist
-extracted with capacitance only. `layout/drawn.toml` gives the three layouts
-to every slice configuration, so every slice bench simulates the extracted
-core with the schematics of phase_gen, cdac, cm_short and decap. The wires
+extracted with capacitance only. `layout/drawn.toml` gives the front
+sampler's and the SAR switches' layouts to every slice configuration, so
+every slice bench simulates those two cells extracted, with the schematics
+of phase_gen, cdac, cm_short and decap. Every slice bench keeps the
+comparator's schematic (comparator_slice on the pending list). The wires
 between cells, which are not drawn yet, keep estimated loads in
 `spice/taisamp_analog.spice` and `spice/sar_channel.spice`.
 
