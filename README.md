@@ -125,8 +125,8 @@ LVS match and one row of its own at the four corners, on its netlist
 extracted with capacitance only. `layout/drawn.toml` gives the front
 sampler's and the SAR switches' layouts to every slice configuration, so
 every slice bench simulates those two cells extracted, with the schematics
-of phase_gen, cdac, cm_short and decap. Every slice bench keeps the
-comparator's schematic (comparator_slice on the pending list). The wires
+of the comparator (comparator_slice on the pending list), phase_gen, cdac,
+cm_short and decap. The wires
 between cells, which are not drawn yet, keep estimated loads in
 `spice/taisamp_analog.spice` and `spice/sar_channel.spice`.
 
